@@ -1,0 +1,172 @@
+# =============================================================================
+# measure.py
+# Waveform measurements for the macro's benches
+# =============================================================================
+
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform is missing, garbled or too short to measure."""
+
+
+# =============================================================================
+# Reading ngspice output
+# =============================================================================
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} samples, too few to measure")
+    data = np.array(rows)
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name!r} (has {', '.join(header)})")
+        columns[name] = data[:, header.index(name)]
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, columns
+
+
+def window(time, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 3:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s holds {mask.sum()} samples")
+    return mask
+
+
+# =============================================================================
+# Edges and frequency
+# =============================================================================
+
+def crossings(time, value, level=0.0, rising=True):
+    """Interpolated times at which value passes level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = value[index] - level
+    v1 = value[index + 1] - level
+    return time[index] + (time[index + 1] - time[index]) * v0 / (v0 - v1)
+
+
+def frequency(time, value, start, stop, level=0.0):
+    """Mean frequency from the rising crossings inside a window."""
+    edges = crossings(time, value, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising crossings of {level} between {start:.3g} and {stop:.3g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def steady_since(time, clock, level, stop, tolerance=0.02):
+    """Time of the first rising edge after which every period stays near the last one."""
+    edges = crossings(time, clock, level)
+    edges = edges[edges <= stop]
+    if len(edges) < 6:
+        raise MeasureError(f"{len(edges)} clock edges, too few to call the clock steady")
+    periods = np.diff(edges)
+    final = np.median(periods[-5:])
+    bad = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if first > len(periods) - 5:
+        raise MeasureError("the clock is not steady over its last five periods")
+    return edges[first]
+
+
+# =============================================================================
+# Envelope and start-up
+# =============================================================================
+
+def envelope(time, value):
+    """Peak magnitude of each half cycle, at the time of that peak."""
+    sign = np.signbit(value)
+    cuts = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    if len(cuts) < 4:
+        raise MeasureError("fewer than four zero crossings, so the signal does not oscillate")
+    times = []
+    peaks = []
+    for begin, end in zip(cuts[:-1], cuts[1:]):
+        segment = np.abs(value[begin:end])
+        peak = int(np.argmax(segment))
+        times.append(time[begin + peak])
+        peaks.append(segment[peak])
+    return np.array(times), np.array(peaks)
+
+
+def settled_amplitude(time, value, start, stop):
+    peak_time, peak = envelope(time, value)
+    mask = (peak_time >= start) & (peak_time <= stop)
+    if mask.sum() < 4:
+        raise MeasureError(f"{mask.sum()} half-cycle peaks between {start:.3g} and {stop:.3g} s")
+    return float(np.mean(peak[mask]))
+
+
+def wakeup_time(time, value, release, start, stop, fraction=0.8):
+    """Release to the first half cycle whose peak reaches a fraction of the settled amplitude."""
+    settled = settled_amplitude(time, value, start, stop)
+    peak_time, peak = envelope(time, value)
+    target = fraction * settled
+    reached = np.nonzero((peak >= target) & (peak_time >= release))[0]
+    if len(reached) == 0:
+        raise MeasureError("the envelope never reaches its settled fraction")
+    index = reached[0]
+    if index == 0 or peak_time[index - 1] < release:
+        return peak_time[index] - release, settled
+
+    # Interpolate between half-cycle peaks to avoid a half-period quantisation.
+    share = (target - peak[index - 1]) / (peak[index] - peak[index - 1])
+    crossing = peak_time[index - 1] + share * (peak_time[index] - peak_time[index - 1])
+    return crossing - release, settled
+
+
+def growth_start(time, value, release, before):
+    """Smallest half-cycle peak between release and a later time, where growth takes over."""
+    peak_time, peak = envelope(time, value)
+    mask = (peak_time >= release) & (peak_time <= before)
+    if not mask.any():
+        raise MeasureError("no half cycle between release and the wake-up point")
+    index = int(np.argmin(np.where(mask, peak, np.inf)))
+    return peak_time[index], peak[index]
+
+
+# =============================================================================
+# Averages and voltages
+# =============================================================================
+
+def average(time, value, start, stop):
+    mask = window(time, start, stop)
+    return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
+
+
+def worst_voltage(pairs):
+    """Largest magnitude over named terminal-pair waveforms, with the pair's name."""
+    if not pairs:
+        raise MeasureError("no device voltages to compare")
+    name, worst = None, -math.inf
+    for label, waveform in pairs.items():
+        peak = float(np.max(np.abs(waveform)))
+        if peak > worst:
+            name, worst = label, peak
+    return name, worst

@@ -1,0 +1,191 @@
+bank_block
+* =============================================================================
+* bank_block.sp
+* Bank capacitance, Q, step errors and device stress
+* =============================================================================
+
+.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
+.param amp=1.2 ftran=2.6e9
+
+* =============================================================================
+* Supplies and controls
+* =============================================================================
+
+vsup  vdd  0  dc {vdd}
+vgnd  vss  0  dc 0
+
+vpd   pd_s  0  dc 0
+rpd   pd_s  pd  1k
+
+vb0   b0_s  0  dc {vdd*c0}
+vb1   b1_s  0  dc {vdd*c1}
+vb2   b2_s  0  dc {vdd*c2}
+vb3   b3_s  0  dc {vdd*c3}
+vb4   b4_s  0  dc {vdd*c4}
+vb5   b5_s  0  dc {vdd*c5}
+rb0   b0_s  b0  1k
+rb1   b1_s  b1  1k
+rb2   b2_s  b2  1k
+rb3   b3_s  b3  1k
+rb4   b4_s  b4  1k
+rb5   b5_s  b5  1k
+
+* =============================================================================
+* Differential probe
+* =============================================================================
+
+* Ideal sources at the tank nodes are the measurement itself
+vla  la  0  dc {vdd} ac 0.5     sin({vdd}  {amp/2}  {ftran})
+vlb  lb  0  dc {vdd} ac 0.5 180 sin({vdd} {-amp/2}  {ftran})
+
+xdut  la lb b0 b1 b2 b3 b4 b5 pd vdd vss  bank
+
+.control
+set num_threads=1
+set numdgt=10
+option noinit
+let omega = 2*pi*2.44e9
+
+* =============================================================================
+* Capacitance by code
+* =============================================================================
+
+foreach code 0 1 2 4 8 16 32 15 31 47 48 63
+  let cv = $code
+  let bit0 = cv - 2*floor(cv/2)
+  let bit1 = floor(cv/2) - 2*floor(cv/4)
+  let bit2 = floor(cv/4) - 2*floor(cv/8)
+  let bit3 = floor(cv/8) - 2*floor(cv/16)
+  let bit4 = floor(cv/16) - 2*floor(cv/32)
+  let bit5 = floor(cv/32) - 2*floor(cv/64)
+  alterparam c0 = $&bit0
+  alterparam c1 = $&bit1
+  alterparam c2 = $&bit2
+  alterparam c3 = $&bit3
+  alterparam c4 = $&bit4
+  alterparam c5 = $&bit5
+  reset
+  save vla#branch vlb#branch
+  ac lin 1 2.44e9 2.44e9
+  let ydiff = -(i(vla) - i(vlb))/2
+  let cff = imag(ydiff)/omega*1e15
+  let qval = imag(ydiff)/real(ydiff)
+  set cap_{$code} = "$&cff"
+  set q_{$code} = "$&qval"
+  destroy
+end
+
+let c_code0  = $cap_0
+let c_code63 = $cap_63
+let lsb      = $cap_1 - $cap_0
+echo "c_code0_ff = $&c_code0"
+echo "c_code63_ff = $&c_code63"
+echo "lsb_ff = $&lsb"
+echo "q_all_on = $q_63"
+echo "q_all_off = $q_0"
+
+* Bit steps against 2^k LSB
+let step_1  = $cap_1  - $cap_0
+let step_2  = $cap_2  - $cap_0
+let step_4  = $cap_4  - $cap_0
+let step_8  = $cap_8  - $cap_0
+let step_16 = $cap_16 - $cap_0
+let step_32 = $cap_32 - $cap_0
+let errors = vector(6)*0
+let errors[0] = abs(step_1/lsb  - 1)
+let errors[1] = abs(step_2/lsb  - 2)
+let errors[2] = abs(step_4/lsb  - 4)
+let errors[3] = abs(step_8/lsb  - 8)
+let errors[4] = abs(step_16/lsb - 16)
+let errors[5] = abs(step_32/lsb - 32)
+let dnl_max = maximum(errors)
+echo "step_1_ff = $&step_1"
+echo "step_2_ff = $&step_2"
+echo "step_4_ff = $&step_4"
+echo "step_8_ff = $&step_8"
+echo "step_16_ff = $&step_16"
+echo "step_32_ff = $&step_32"
+echo "dnl_max_lsb = $&dnl_max"
+
+let step_15_16 = $cap_16 - $cap_15
+let step_31_32 = $cap_32 - $cap_31
+let step_47_48 = $cap_48 - $cap_47
+echo "step_15_16_ff = $&step_15_16"
+echo "step_31_32_ff = $&step_31_32"
+echo "step_47_48_ff = $&step_47_48"
+
+* =============================================================================
+* Device stress in transient
+* =============================================================================
+
+foreach code 0 63
+  let on = $code/63
+  alterparam c0 = $&on
+  alterparam c1 = $&on
+  alterparam c2 = $&on
+  alterparam c3 = $&on
+  alterparam c4 = $&on
+  alterparam c5 = $&on
+  reset
+  save vdd pd b0 b1 b2 b3 b4 b5 xdut.vmid
+  let k = 0
+  while k < 6
+    set kk = $&k
+    save xdut.nbit{$kk} xdut.gate{$kk} xdut.bias{$kk}
+    let j = 0
+    while j < 2^k
+      set jj = $&j
+      save xdut.xb{$kk}u{$jj}.na xdut.xb{$kk}u{$jj}.nb
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+  tran 2p 4n
+
+  * Drivers, rails and bias nodes all lie inside this span
+  let top = max(maximum(v(vdd)), maximum(v(xdut.vmid)))
+  let bottom = minimum(v(xdut.vmid))
+  let k = 0
+  while k < 6
+    set kk = $&k
+    let top = max(top, max(maximum(v(b{$kk})), maximum(v(xdut.nbit{$kk}))))
+    let top = max(top, max(maximum(v(xdut.gate{$kk})), maximum(v(xdut.bias{$kk}))))
+    let bottom = min(bottom, min(minimum(v(b{$kk})), minimum(v(xdut.nbit{$kk}))))
+    let bottom = min(bottom, min(minimum(v(xdut.gate{$kk})), minimum(v(xdut.bias{$kk}))))
+    let k = k + 1
+  end
+  let vmax = max(0, top - bottom)
+
+  * Every unit switch
+  let node_low = 10
+  let k = 0
+  while k < 6
+    set kk = $&k
+    let j = 0
+    while j < 2^k
+      set jj = $&j
+      let node_a = v(xdut.xb{$kk}u{$jj}.na)
+      let node_b = v(xdut.xb{$kk}u{$jj}.nb)
+      let vgs = maximum(abs(v(xdut.gate{$kk}) - node_a))
+      let vgd = maximum(abs(v(xdut.gate{$kk}) - node_b))
+      let vds = maximum(abs(node_a - node_b))
+      let vmax = max(max(vmax, vgs), max(vgd, vds))
+      let node_low = min(node_low, min(minimum(node_a), minimum(node_b)))
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+  echo "vmax_code{$code}_v = $&vmax"
+  set vmax_{$code} = "$&vmax"
+
+  * Off switch nodes must stay above vss to keep the junctions reverse biased
+  if $code = 0
+    echo "vnode_min_code0_v = $&node_low"
+  end
+  destroy
+end
+let vmax_device = max($vmax_0, $vmax_63)
+echo "vmax_device_v = $&vmax_device"
+.endc
+
+.end

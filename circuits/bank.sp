@@ -1,0 +1,207 @@
+* =============================================================================
+* bank.sp
+* Six-bit binary MIM bank with NMOS switches
+* =============================================================================
+
+.subckt bank la lb b0 b1 b2 b3 b4 b5 pd vdd vss
+
+* Fixed MIM, trimmed at integration
+.param cfix = 0.481p
+
+* =============================================================================
+* Fixed capacitance
+* =============================================================================
+
+* Split into two antiparallel halves so that each tank side carries one bottom plate
+xfix_a  la  lb  cap_cmim  w={sqrt(cfix/3e-3)}  l={sqrt(cfix/3e-3)}  $ half of cfix at 1.5 fF/um2
+xfix_b  lb  la  cap_cmim  w={sqrt(cfix/3e-3)}  l={sqrt(cfix/3e-3)}  $ half of cfix at 1.5 fF/um2
+
+* =============================================================================
+* Switch-node bias rail
+* =============================================================================
+
+* Off switch nodes sit at 0.6 VDD. The MIM couples about 0.4 V of a 1.2 V tank
+* onto them, so at ff_cold they stay between 0.4 and 1.2 V, VGS stays negative
+* and the junctions stay reverse biased.
+xhead    nt0    pd    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ 2 mV drop at 37 uA
+xdiv_t1  nt0    nt1   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
+xdiv_t2  nt1    vmid  vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
+xdiv_b1  vmid   nb1   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
+xdiv_b2  nb1    nb2   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
+xdiv_b3  nb2    vss   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
+
+* In pd the header opens and vmid falls to vss, so the off switch nodes start
+* low at release and no device sees VDD plus the coupled swing. A rail held at
+* VDD took about 100 ns to come back and left 1.5 V on the off switches at tt.
+* The 8 kohm rail impedance brings vmid back within about 20 ns.
+
+* =============================================================================
+* Bit drivers
+* =============================================================================
+
+* Per bit: inverted input, buffered switch gate, and a bias line that is vss
+* when the bit is on and vmid when it is off. The bank holds its code in pd.
+xb0_in_n   nbit0  b0     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb0_in_p   nbit0  b0     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb0_gt_n   gate0  nbit0  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb0_gt_p   gate0  nbit0  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb0_bs_n   bias0  b0     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb0_bs_p   bias0  b0     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+
+xb1_in_n   nbit1  b1     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb1_in_p   nbit1  b1     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb1_gt_n   gate1  nbit1  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb1_gt_p   gate1  nbit1  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb1_bs_n   bias1  b1     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb1_bs_p   bias1  b1     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+
+xb2_in_n   nbit2  b2     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb2_in_p   nbit2  b2     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb2_gt_n   gate2  nbit2  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb2_gt_p   gate2  nbit2  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb2_bs_n   bias2  b2     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb2_bs_p   bias2  b2     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+
+xb3_in_n   nbit3  b3     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb3_in_p   nbit3  b3     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb3_gt_n   gate3  nbit3  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb3_gt_p   gate3  nbit3  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb3_bs_n   bias3  b3     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb3_bs_p   bias3  b3     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+
+xb4_in_n   nbit4  b4     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb4_in_p   nbit4  b4     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb4_gt_n   gate4  nbit4  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb4_gt_p   gate4  nbit4  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb4_bs_n   bias4  b4     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb4_bs_p   bias4  b4     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+
+xb5_in_n   nbit5  b5     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb5_in_p   nbit5  b5     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb5_gt_n   gate5  nbit5  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb5_gt_p   gate5  nbit5  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb5_bs_n   bias5  b5     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
+xb5_bs_p   bias5  b5     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+
+* =============================================================================
+* Bit 0
+* =============================================================================
+
+xb0u0   la  lb  gate0  bias0  vss  bank_unit
+
+* =============================================================================
+* Bit 1
+* =============================================================================
+
+xb1u0   la  lb  gate1  bias1  vss  bank_unit
+xb1u1   la  lb  gate1  bias1  vss  bank_unit
+
+* =============================================================================
+* Bit 2
+* =============================================================================
+
+xb2u0   la  lb  gate2  bias2  vss  bank_unit
+xb2u1   la  lb  gate2  bias2  vss  bank_unit
+xb2u2   la  lb  gate2  bias2  vss  bank_unit
+xb2u3   la  lb  gate2  bias2  vss  bank_unit
+
+* =============================================================================
+* Bit 3
+* =============================================================================
+
+xb3u0   la  lb  gate3  bias3  vss  bank_unit
+xb3u1   la  lb  gate3  bias3  vss  bank_unit
+xb3u2   la  lb  gate3  bias3  vss  bank_unit
+xb3u3   la  lb  gate3  bias3  vss  bank_unit
+xb3u4   la  lb  gate3  bias3  vss  bank_unit
+xb3u5   la  lb  gate3  bias3  vss  bank_unit
+xb3u6   la  lb  gate3  bias3  vss  bank_unit
+xb3u7   la  lb  gate3  bias3  vss  bank_unit
+
+* =============================================================================
+* Bit 4
+* =============================================================================
+
+xb4u0   la  lb  gate4  bias4  vss  bank_unit
+xb4u1   la  lb  gate4  bias4  vss  bank_unit
+xb4u2   la  lb  gate4  bias4  vss  bank_unit
+xb4u3   la  lb  gate4  bias4  vss  bank_unit
+xb4u4   la  lb  gate4  bias4  vss  bank_unit
+xb4u5   la  lb  gate4  bias4  vss  bank_unit
+xb4u6   la  lb  gate4  bias4  vss  bank_unit
+xb4u7   la  lb  gate4  bias4  vss  bank_unit
+xb4u8   la  lb  gate4  bias4  vss  bank_unit
+xb4u9   la  lb  gate4  bias4  vss  bank_unit
+xb4u10  la  lb  gate4  bias4  vss  bank_unit
+xb4u11  la  lb  gate4  bias4  vss  bank_unit
+xb4u12  la  lb  gate4  bias4  vss  bank_unit
+xb4u13  la  lb  gate4  bias4  vss  bank_unit
+xb4u14  la  lb  gate4  bias4  vss  bank_unit
+xb4u15  la  lb  gate4  bias4  vss  bank_unit
+
+* =============================================================================
+* Bit 5
+* =============================================================================
+
+xb5u0   la  lb  gate5  bias5  vss  bank_unit
+xb5u1   la  lb  gate5  bias5  vss  bank_unit
+xb5u2   la  lb  gate5  bias5  vss  bank_unit
+xb5u3   la  lb  gate5  bias5  vss  bank_unit
+xb5u4   la  lb  gate5  bias5  vss  bank_unit
+xb5u5   la  lb  gate5  bias5  vss  bank_unit
+xb5u6   la  lb  gate5  bias5  vss  bank_unit
+xb5u7   la  lb  gate5  bias5  vss  bank_unit
+xb5u8   la  lb  gate5  bias5  vss  bank_unit
+xb5u9   la  lb  gate5  bias5  vss  bank_unit
+xb5u10  la  lb  gate5  bias5  vss  bank_unit
+xb5u11  la  lb  gate5  bias5  vss  bank_unit
+xb5u12  la  lb  gate5  bias5  vss  bank_unit
+xb5u13  la  lb  gate5  bias5  vss  bank_unit
+xb5u14  la  lb  gate5  bias5  vss  bank_unit
+xb5u15  la  lb  gate5  bias5  vss  bank_unit
+xb5u16  la  lb  gate5  bias5  vss  bank_unit
+xb5u17  la  lb  gate5  bias5  vss  bank_unit
+xb5u18  la  lb  gate5  bias5  vss  bank_unit
+xb5u19  la  lb  gate5  bias5  vss  bank_unit
+xb5u20  la  lb  gate5  bias5  vss  bank_unit
+xb5u21  la  lb  gate5  bias5  vss  bank_unit
+xb5u22  la  lb  gate5  bias5  vss  bank_unit
+xb5u23  la  lb  gate5  bias5  vss  bank_unit
+xb5u24  la  lb  gate5  bias5  vss  bank_unit
+xb5u25  la  lb  gate5  bias5  vss  bank_unit
+xb5u26  la  lb  gate5  bias5  vss  bank_unit
+xb5u27  la  lb  gate5  bias5  vss  bank_unit
+xb5u28  la  lb  gate5  bias5  vss  bank_unit
+xb5u29  la  lb  gate5  bias5  vss  bank_unit
+xb5u30  la  lb  gate5  bias5  vss  bank_unit
+xb5u31  la  lb  gate5  bias5  vss  bank_unit
+
+* =============================================================================
+* Estimated wire loads
+* =============================================================================
+
+* Fixed MIM bottom plates, 5% of each half
+xwire_la  la  vss  cparasitic  c={0.05*cfix/2}
+xwire_lb  lb  vss  cparasitic  c={0.05*cfix/2}
+
+.ends bank
+
+* =============================================================================
+* Unit cell
+* =============================================================================
+
+.subckt bank_unit la lb gate bias vss
+
+* Bottom plates face the switch nodes, which are AC ground when the bit is on
+xmim_a  la  na    cap_cmim     w=3.375u  l=3.375u      $ 17.6 fF, gives the 5.8 fF LSB
+xmim_b  lb  nb    cap_cmim     w=3.375u  l=3.375u      $ 17.6 fF, gives the 5.8 fF LSB
+xsw     na  gate  nb    vss    sg13_lv_nmos  w=4u  l=0.13u  ng=1  $ bank Q 84 at tt and 55 at ss_hot, all on
+xrb_a   na  bias  vss   rhigh  w=0.5u    l=100u        $ 320 kohm, about 1 uS of loss per off unit
+xrb_b   nb  bias  vss   rhigh  w=0.5u    l=100u        $ 320 kohm, about 1 uS of loss per off unit
+
+* Estimated wire loads
+* Bottom plate and switch wiring, 5% of the MIM
+xwire_a  na  vss  cparasitic  c=0.88f
+xwire_b  nb  vss  cparasitic  c=0.88f
+
+.ends bank_unit

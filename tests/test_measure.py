@@ -1,0 +1,142 @@
+# =============================================================================
+# test_measure.py
+# Known-answer tests of the waveform measurements
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from baftank import measure
+
+F0 = 2.44e9
+
+
+def sampled(duration, step=2e-12):
+    return np.arange(0.0, duration, step)
+
+
+# =============================================================================
+# Frequency and edges
+# =============================================================================
+
+def test_frequency_of_known_sine():
+    time = sampled(40e-9)
+    value = 0.6 * np.sin(2 * math.pi * F0 * time)
+    assert measure.frequency(time, value, 5e-9, 40e-9) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_ratio_of_divided_clock():
+    time = sampled(100e-9)
+    lo = np.sin(2 * math.pi * F0 * time)
+    div4 = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * F0 / 4 * time + 0.3))
+    ratio = measure.frequency(time, lo, 20e-9, 100e-9) / measure.frequency(time, div4, 20e-9, 100e-9, 0.6)
+    assert ratio == pytest.approx(4.0, abs=0.005)
+
+
+def test_rising_and_falling_edges_differ():
+    time = sampled(2e-9, 1e-13)
+    value = np.sin(2 * math.pi * 1e9 * time + 0.1)
+    rising = measure.crossings(time, value, rising=True)
+    falling = measure.crossings(time, value, rising=False)
+    assert rising[0] == pytest.approx((2 * math.pi - 0.1) / (2 * math.pi * 1e9), abs=1e-13)
+    assert falling[0] == pytest.approx((math.pi - 0.1) / (2 * math.pi * 1e9), abs=1e-13)
+
+
+def test_steady_since_finds_end_of_irregular_start():
+    edges = list(np.cumsum([3e-9, 0.5e-9, 2.5e-9, 1.7e-9])) + list(7.7e-9 + 1.64e-9 * np.arange(1, 40))
+    time = sampled(edges[-1] + 1e-9, 1e-12)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + 0.4e-9)] = 1.2
+    start = measure.steady_since(time, clock, 0.6, time[-1])
+    assert start == pytest.approx(7.7e-9, abs=2e-12)
+
+
+def test_no_oscillation_fails():
+    time = sampled(10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.full_like(time, 0.1), 0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time, np.full_like(time, 0.1))
+
+
+# =============================================================================
+# Envelope, wake-up and growth
+# =============================================================================
+
+def test_wakeup_of_exponential_envelope():
+    tau = 10e-9
+    time = sampled(200e-9, 4e-12)
+    value = 0.8 * (1 - np.exp(-time / tau)) * np.sin(2 * math.pi * F0 * time)
+    wakeup, settled = measure.wakeup_time(time, value, 0.0, 150e-9, 200e-9)
+    assert settled == pytest.approx(0.8, rel=1e-3)
+    assert wakeup == pytest.approx(tau * math.log(5), rel=0.01)
+
+
+def test_wakeup_counts_from_release():
+    tau = 10e-9
+    time = sampled(200e-9, 4e-12)
+    delayed = np.clip(time - 20e-9, 0, None)
+    value = 0.8 * (1 - np.exp(-delayed / tau)) * np.sin(2 * math.pi * F0 * time) + 1e-9
+    wakeup, _ = measure.wakeup_time(time, value, 20e-9, 150e-9, 200e-9)
+    assert wakeup == pytest.approx(tau * math.log(5), rel=0.01)
+
+
+def test_growth_start_at_envelope_minimum():
+    time = sampled(60e-9, 4e-12)
+    amplitude = 50e-6 * np.exp(-time / 1e-9) + 1e-9 * np.exp((time - 10e-9) / 1e-9)
+    value = np.minimum(amplitude, 1.0) * np.sin(2 * math.pi * F0 * time)
+    minimum_time = 0.5e-9 * (math.log(50e-6 / 1e-9) + 10)
+    at, level = measure.growth_start(time, value, 0.0, 40e-9)
+    assert at == pytest.approx(minimum_time, abs=0.3e-9)
+    assert level < 1e-8
+
+
+# =============================================================================
+# Averages and worst voltages
+# =============================================================================
+
+def test_average_of_ramp():
+    time = sampled(10e-9)
+    assert measure.average(time, 2 * time / 10e-9, 0, 10e-9) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_voltage_either_order(order):
+    waves = {"a": np.array([0.1, -1.3, 0.2]), "b": np.array([0.9, 1.1, -0.4])}
+    name, worst = measure.worst_voltage({key: waves[key] for key in order})
+    assert name == "a"
+    assert worst == pytest.approx(1.3)
+
+
+# =============================================================================
+# Bad input
+# =============================================================================
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["vd"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time vd\n0 0.1\n1e-12 nonsense\n2e-12 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["vd"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("time vd\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["div4"])
+
+
+def test_columns_read_back(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(" time  vd  div4\n 0 0.1 0\n 1e-12 0.2 1\n 2e-12 0.3 0\n")
+    time, columns = measure.read_wrdata(path, ["div4", "vd"])
+    assert list(columns["div4"]) == [0, 1, 0]
+    assert time[-1] == 2e-12
