@@ -15,10 +15,14 @@ include Makefile.coil
 # Build and tests
 # =============================================================================
 
-# The coil netlist is regenerated and must equal the committed one.
+# The coil netlist and the sizing tables are regenerated and must equal the
+# committed ones.
 build:
+	mkdir -p build
 	$(PYTHON) -m baftank.coil tests/cases/coil_octagon.toml -o build/coil.sp
 	cmp build/coil.sp circuits/coil.sp
+	$(MAKE) -B -f sizing/Makefile.sizing tables
+	git diff --exit-code --stat sizing/tables
 
 test:
 	$(PYTHON) -m pytest -q

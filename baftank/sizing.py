@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from baftank import measure
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = NGSPICE_DIR / "models"
@@ -120,14 +122,7 @@ def crossings(time, signal, level, direction):
         raise ValueError("direction must be +1 or -1")
     if time.size != signal.size or time.size < 2:
         raise ValueError("crossings needs two equal arrays of 2 or more points")
-    above = signal > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    y0, y1 = signal[index], signal[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+    return measure.crossings(time, signal, level, rising=direction > 0)
 
 
 # =============================================================================

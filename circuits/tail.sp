@@ -19,15 +19,15 @@ xswitch out en mid vss sg13_lv_nmos w=10u l=0.13u ng=2   ; about 10 mV drop at 0
 * -----------------------------------------------------------------------------
 
 .subckt tail_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u     ; static, twice xn for a mid-rail trip
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; static, least leakage
 .ends tail_inv
 
 .subckt tail_nor2 a b y vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u   ; stacked pair at twice the inverter
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u     ; as xpa
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u   ; static, least leakage
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u   ; as xna
 .ends tail_nor2
 
 * -----------------------------------------------------------------------------

@@ -87,8 +87,9 @@ The table lists every finding.
      - The 50 uV seed decays to about 2 nV before the pair has gain.
      - Margin
      - The startup bench logs the tank voltage where growth takes over.
-     - startup.growth_vd_uv at every corner. The tightened-reltol run is not
-       recorded yet.
+     - startup.growth_vd_uv at every corner. `make reltol` at tt gave a
+       wake-up of 8.674 ns at reltol 1e-5 against 8.673 ns at 1e-4. The other
+       corners were not rerun.
    * - DR-10
      - The divider ran only at code 32, never at the highest frequency.
      - Margin

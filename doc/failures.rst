@@ -68,3 +68,24 @@ table gives the block, what failed, its cause and the fix.
      - The slices run at about 0.6 V, the reference diode at 0.42 V, and
        gm/gds is only about 20 at l = 0.25 um.
      - Slice mirror device from 10 to 9.4 um.
+   * - tail
+     - The amplitude at ff_cold and code 0 was 1.21 V against the 1.2 V limit,
+       and 1.23 V at code 32.
+     - With steps of 2.1, 2.4, 2.6 and 2.8 mA the first code of each step
+       overdrives the tank at ff_cold, where the coil's Q is highest.
+     - Binary steps of 2.0, 2.2, 2.4 and 2.6 mA (code[4] two slices, code[5]
+       four), so the amplitude stays within 0.59 to 1.16 V.
+   * - bank
+     - An off switch saw 1.52 V from gate to drain at tt after release.
+     - In power-down the switch-node rail rose to VDD, and it took about
+       100 ns to return through 130 kohm, while the tank was already at full
+       swing.
+     - A header switch lets the rail fall to vss in power-down, and an 8 kohm
+       rail returns within about 20 ns. The worst device voltage is now
+       1.36 V at ff_cold.
+   * - phase_noise bench
+     - The bench ran at code 34, 26 MHz above 2.44 GHz, at tt.
+     - The small-signal peak lies above the running frequency, and the
+       correction only looked at the codes already searched.
+     - After the first transient the code is searched again on the scaled
+       small-signal curve, and the transient is repeated at the new code.
