@@ -27,8 +27,8 @@ not built or not met is listed in [signoff/pending](signoff/pending).
 
 Every figure below comes from the schematic netlists with estimated wire loads
 (no layout is extracted yet), from the sign-off run `signoff run
-signoff/baftank.toml` of the commit that carries this table, at the five
-corners of the locked limits. The corner named is the worst one. The limits
+signoff/baftank.toml` made by .ci/run on a fresh clone of commit 2dbd31a, at the
+five corners of the locked limits. The corner named is the worst one. The limits
 are the specification's, except where the row is marked as the project's own.
 
 | Row | Limit | Value | Worst corner | Source |
@@ -81,9 +81,10 @@ The table below gives the main figures at each corner from the same run.
 | ff_hot | 6.92 | 2.748 | 2.324 | 0.871, 0.831 | -119.2 | 43 | 192 |
 | ff_cold | 6.84 | 2.739 | 2.326 | 1.163, 1.094 | -123.1 | 43 | 274 |
 
-The block figures below come from the block benches of the same run.
-pair_block has no row, so it was run by `signoff sim` at tt, ss_hot and
-ff_cold.
+The block figures below come from the block benches of the same run, except
+for pair_block, which has no row. Its figures come from `signoff sim` runs at
+tt, ss_hot and ff_cold made while the design was built (the loop gain from the
+last ss_hot run, with the tail as committed).
 
 | Figure | Value | Plan's first-cut target |
 |---|---|---|
@@ -153,4 +154,6 @@ bench takes 2.8 CPU-minutes.
 | cmlbuf_block | 1.5 |
 | bias_loop | 1.3 |
 
-RESULT_CI
+The run of .ci/run on a fresh clone of commit 2dbd31a, with an empty HOME on
+8 cores, took 490 s of wall time and 57 CPU-minutes. The sign-off command's
+spec check took 449 s of it, and the table rebuild about 40 s.
