@@ -72,9 +72,7 @@ def steady_state(folder, code):
         drive = handle.read()
     if "xvco" not in drive:
         raise MeasureError(f"{drive_path}: no macro instance")
-    with open(os.path.join(spice.ROOT, "circuits", "vco.sp")) as handle:
-        macro = handle.read().replace("$ROOT", spice.ROOT)
-    lines = spice.corner_preamble() + macro.splitlines()
+    lines = spice.corner_preamble() + spice.macro_text().splitlines()
     lines += [f".param code={code}", ".param pd_at=1"]
     lines += drive.splitlines()
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -34,14 +34,22 @@ def corner_preamble():
 # Macro body at the top level
 # =============================================================================
 
+MACRO = os.path.join(ROOT, "circuits", "vco.sp")
+
+
+def macro_text():
+    """The top-level netlist with its includes pointing into this checkout."""
+    with open(MACRO) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
 def macro_body(skip=()):
     """The lines inside the baftank subcircuit, so that its inner nets are reachable.
 
     Instances named in skip are left out, for decks that take the tank apart.
     """
-    path = os.path.join(ROOT, "circuits", "vco.sp")
-    with open(path) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
+    path = MACRO
+    text = macro_text()
     outside, body, inside = [], [], False
     for line in text.splitlines():
         words = line.split()
