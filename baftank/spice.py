@@ -48,7 +48,6 @@ def macro_body(skip=()):
 
     Instances named in skip are left out, for decks that take the tank apart.
     """
-    path = MACRO
     text = macro_text()
     outside, body, inside = [], [], False
     for line in text.splitlines():
@@ -66,10 +65,10 @@ def macro_body(skip=()):
         elif words and words[0].lower() == ".include":
             outside.append(line)
     if not body:
-        raise MeasureError(f"{path}: no baftank subcircuit")
+        raise MeasureError(f"{MACRO}: no baftank subcircuit")
     missing = [name for name in skip if not any(line.split()[:1] == [name] for line in text.splitlines())]
     if missing:
-        raise MeasureError(f"{path}: no instance {', '.join(missing)}")
+        raise MeasureError(f"{MACRO}: no instance {', '.join(missing)}")
     return outside + body
 
 

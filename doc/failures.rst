@@ -89,3 +89,23 @@ table gives the block, what failed, its cause and the fix.
        correction only looked at the codes already searched.
      - After the first transient the code is searched again on the scaled
        small-signal curve, and the transient is repeated at the new code.
+   * - bank
+     - After the rail change the off switch nodes sat near 0 V and swung to
+       -0.39 V in bank_block.
+     - The new header PMOS was wired with its drain on VDD and its source on
+       the pd input.
+     - Terminals put in the kit's d, g, s, b order. The nodes sit at 0.30 V
+       and above again.
+   * - tuning bench
+     - The code-63 run overwrote the code-0 waveform file.
+     - ngspice read `$code.txt` as one variable name, so both runs wrote a
+       file named tuning_.
+     - The loop variable is written `{$code}`.
+   * - block benches
+     - signoff judged ngspice's own `meas` lines as figures, and a measure
+       that found nothing voided the whole run.
+     - `meas` prints `name = value` to the log, and a failed measure keeps
+       its old value.
+     - Measures are sent to /dev/null and echoed once under the figure's
+       name. The bank and buffer benches check a sentinel value, and the
+       divider bench counts div4 edges before it measures.
