@@ -107,5 +107,6 @@ table gives the block, what failed, its cause and the fix.
      - `meas` prints `name = value` to the log, and a failed measure keeps
        its old value.
      - Measures are sent to /dev/null and echoed once under the figure's
-       name. The bank and buffer benches check a sentinel value, and the
-       divider bench counts div4 edges before it measures.
+       name. The buffer bench checks a sentinel value, the bank bench takes its
+       figures from vectors without meas, and the divider bench counts div4
+       edges before it measures.
