@@ -72,3 +72,53 @@ def leeson_tank_only(resistance, capacitance, amplitude, offset, temperature=300
     """Tank-only phase noise of a parallel RLC, kT / (R C^2 V^2 dw^2)."""
     omega = 2 * math.pi * offset
     return 10 * math.log10(BOLTZMANN * temperature / (resistance * capacitance ** 2 * amplitude ** 2 * omega ** 2))
+
+
+# =============================================================================
+# Close-in terms
+# =============================================================================
+
+def frequency_pushing(low, high):
+    """df/dI from two steady runs, each given as (tail current in A, frequency in Hz)."""
+    (current_low, frequency_low), (current_high, frequency_high) = low, high
+    if current_high == current_low:
+        raise MeasureError("the two pushing runs have the same tail current")
+    return (frequency_high - frequency_low) / (current_high - current_low)
+
+
+def pushing_dbc(offset, pushing, density):
+    """Phase noise of a current noise density that moves the frequency by df/dI.
+
+    The frequency noise K^2 S is turned into phase by 1 / fm^2 and split over
+    both sidebands, so L = K^2 S / (2 fm^2).
+    """
+    if offset <= 0 or density <= 0:
+        raise MeasureError("offset and noise density must be positive")
+    return 10 * math.log10(pushing ** 2 * density / (2 * offset ** 2))
+
+
+def upconverted_power(gamma, density):
+    """Squared mean of the effective ISF of a slow noise source, in A^2/Hz.
+
+    density holds the noise at the offset at each phase of the period. Only
+    the mean of Gamma times the noise's modulation folds to the carrier.
+    """
+    density = np.asarray(density, dtype=float)
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    return float(np.mean(np.asarray(gamma) * np.sqrt(density))) ** 2
+
+
+def close_in_dbc(offset, q_max, powers):
+    """Phase noise of upconverted slow noise, Gamma_dc^2 S / (2 q_max^2 (2 pi fm)^2)."""
+    if q_max <= 0 or offset <= 0:
+        raise MeasureError("charge swing and offset must be positive")
+    total = float(sum(powers))
+    if total <= 0:
+        raise MeasureError("no slow noise reaches the tank")
+    return 10 * math.log10(total / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def add_dbc(*terms):
+    """Sum of phase-noise terms given in dBc/Hz."""
+    return 10 * math.log10(sum(10 ** (term / 10) for term in terms))

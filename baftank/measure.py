@@ -170,3 +170,28 @@ def worst_voltage(pairs):
         if peak > worst:
             name, worst = label, peak
     return name, worst
+
+
+# =============================================================================
+# Bank steps
+# =============================================================================
+
+def step_errors(frequencies, boundaries):
+    """Error of each step c to c+1 against the mean step, in LSB.
+
+    Steps are compared in 1/f^2, which is linear in the tank capacitance, so
+    the mean step over the span from the first to the last code holds at
+    every code of a binary bank.
+    """
+    codes = sorted(frequencies)
+    for code in boundaries:
+        if code not in frequencies or code + 1 not in frequencies:
+            raise MeasureError(f"no frequency for the step {code} to {code + 1}")
+    if any(frequencies[code] <= 0 for code in codes):
+        raise MeasureError("a frequency is not positive")
+    inverse = {code: frequencies[code] ** -2 for code in codes}
+    first, last = codes[0], codes[-1]
+    mean = (inverse[last] - inverse[first]) / (last - first)
+    if mean <= 0:
+        raise MeasureError("the frequency does not fall with code")
+    return {code: (inverse[code + 1] - inverse[code]) / mean - 1 for code in boundaries}

@@ -17,6 +17,8 @@ OFFSET = 1e6
 PHASES = 64
 STEP = 1e-3
 SETTLE = 120e-9
+WINDOW = 20e-9
+PUSH = 0.2e-3
 
 
 # =============================================================================
@@ -66,7 +68,8 @@ def around(code, reach):
 # Steady-state waveform
 # =============================================================================
 
-def steady_state(folder, code):
+def steady_state(folder, code, push=0.0, tag="steady"):
+    """Steady oscillation at one code, with push amperes more tail current."""
     drive_path = os.path.join(spice.ROOT, "benches", "macro_drive.sp")
     with open(drive_path) as handle:
         drive = handle.read()
@@ -75,14 +78,16 @@ def steady_state(folder, code):
     lines = spice.corner_preamble() + spice.macro_text().splitlines()
     lines += [f".param code={code}", ".param pd_at=1"]
     lines += drive.splitlines()
+    lines += [f"ipush xvco.tail 0 dc {push:.6e}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(xvco.la) v(xvco.lb) v(xvco.tail)", f"tran 4p {SETTLE}",
+              "save v(xvco.la) v(xvco.lb) v(xvco.tail) i(vsup)", f"tran 4p {SETTLE}",
               "let vla = v(xvco.la)", "let vlb = v(xvco.lb)", "let vtail = v(xvco.tail)",
-              "wrdata steady.txt vla vlb vtail", ".endc"]
-    spice.run(folder, "steady", "steady oscillation for the phase-noise estimate", lines)
-    time, wave = measure.read_wrdata(os.path.join(folder, "steady.txt"), ["vla", "vlb", "vtail"])
+              "let isup = -i(vsup)", f"wrdata {tag}.txt vla vlb vtail isup", ".endc"]
+    spice.run(folder, tag, "steady oscillation for the phase-noise estimate", lines)
+    time, wave = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["vla", "vlb", "vtail", "isup"])
     differential = wave["vla"] - wave["vlb"]
-    frequency = measure.frequency(time, differential, time[-1] - 20e-9, time[-1])
+    frequency = measure.frequency(time, differential, time[-1] - WINDOW, time[-1])
+    wave["supply"] = measure.average(time, wave["isup"], time[-1] - WINDOW, time[-1])
     return time, wave, frequency
 
 
@@ -115,8 +120,8 @@ def search(folder):
 # Noise densities from .noise
 # =============================================================================
 
-def pair_tables(folder, la, lb, tail, frequency):
-    """Drain noise and transconductance of both pair devices at each phase."""
+def pair_tables(folder, la, lb, tail, frequency, offset=OFFSET):
+    """Drain noise at the carrier and at the offset, and conductance, of both pair devices at each phase."""
     lines = spice.corner_preamble() + [
         "vla  la   0 dc 1 ac 1", "vlb  lb   0 dc 1", "vt   tail 0 dc 0.5", "vvss vss  0 0",
         "hla  nla  0 vla 1", "hlb  nlb  0 vlb 1", "xp   la lb tail vss pair",
@@ -128,30 +133,37 @@ def pair_tables(folder, la, lb, tail, frequency):
                   f"alter vlb dc={right:.6f}", f"alter vla dc={left + STEP:.6f}", "op", "print i(vlb)",
                   f"alter vla dc={left:.6f}",
                   f"noise v(nla) vla lin 1 {frequency:.6e} {frequency:.6e}", "print onoise_spectrum",
-                  f"noise v(nlb) vla lin 1 {frequency:.6e} {frequency:.6e}", "print onoise_spectrum"]
+                  f"noise v(nlb) vla lin 1 {frequency:.6e} {frequency:.6e}", "print onoise_spectrum",
+                  f"noise v(nla) vla lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum",
+                  f"noise v(nlb) vla lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum"]
     lines += [".endc"]
     text = spice.run(folder, "pair_noise", "pair device noise over one period", lines)
     count = len(la)
     current_a = np.array(spice.values(text, "i(vla)", 2 * count))
     current_b = np.array(spice.values(text, "i(vlb)", 2 * count))
-    noise = np.array(spice.values(text, "onoise_spectrum", 2 * count))
+    noise = np.array(spice.values(text, "onoise_spectrum", 4 * count)) ** 2
     base_a, stepped_a = current_a[0::2], current_a[1::2]
     base_b, stepped_b = current_b[0::2], current_b[1::2]
     g_left = np.abs(stepped_a - base_a) / STEP
     g_right = np.abs(stepped_b - base_b) / STEP
-    return g_left, g_right, noise[0::2] ** 2, noise[1::2] ** 2
+    carrier = (noise[0::4], noise[1::4])
+    slow = (noise[2::4], noise[3::4])
+    return g_left, g_right, carrier, slow
 
 
-def tail_density(folder, code, tail, frequency):
+def tail_density(folder, code, tail, frequency, offset=OFFSET):
+    """Tail current noise at twice the carrier and at the offset, reference mirror included."""
     lines = spice.corner_preamble() + spice.code_sources(code) + [
         "vsup  vdd  0    {vdd}", "vvss  vss  0    0", "vpd   pd   0    0",
         "iiref vdd  iref 50u", "ciref iref 0    1p",
         f"vt    tail 0    dc {tail:.6f} ac 1", "ht    nt   0    vt 1",
         "xt    iref pd b4 b5 tail vdd vss tail",
         ".control", "set num_threads=1",
-        f"noise v(nt) vt lin 1 {2 * frequency:.6e} {2 * frequency:.6e}", "print onoise_spectrum", ".endc"]
-    text = spice.run(folder, "tail_noise", "tail current noise at twice the carrier", lines)
-    return spice.values(text, "onoise_spectrum", 1)[0] ** 2
+        f"noise v(nt) vt lin 1 {2 * frequency:.6e} {2 * frequency:.6e}", "print onoise_spectrum",
+        f"noise v(nt) vt lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum", ".endc"]
+    text = spice.run(folder, "tail_noise", "tail current noise at twice the carrier and at the offset", lines)
+    carrier, slow = spice.values(text, "onoise_spectrum", 2)
+    return carrier ** 2, slow ** 2
 
 
 def tank_density(folder, code, frequency):
@@ -179,6 +191,27 @@ def tank_density(folder, code, frequency):
 # Estimate
 # =============================================================================
 
+INCLUDED = (
+    "white noise of the tank (coil, bank, buffer and divider inputs) at the carrier, weighted by the ISF",
+    "drain noise of each pair device at the carrier, by phase of the swing",
+    "tail noise at twice the carrier, steered into the tank by the pair",
+    "tail current noise at the offset through the frequency pushing df/dI_tail",
+    "pair noise at the offset, weighted by the mean of its effective ISF",
+)
+LEFT_OUT = (
+    "supply and reference-current noise (ideal bench sources)",
+    "noise of the bank switches' capacitance modulation and other AM-to-PM paths",
+    "buffer and divider noise beyond their small-signal load on the tank",
+    "tail harmonics above twice the carrier",
+)
+
+
+def pushing(folder, code, nominal):
+    """df/dI_tail at the code, from a second steady run with more tail current."""
+    _, pushed, frequency = steady_state(folder, code, PUSH, "pushed")
+    return isf.frequency_pushing((nominal[1], nominal[0]), (pushed["supply"], frequency))
+
+
 def estimate(folder):
     code, time, wave, frequency = search(folder)
     grid, gamma, peak = isf.impulse_sensitivity(time, wave["vla"] - wave["vlb"], frequency)
@@ -188,33 +221,43 @@ def estimate(folder):
     lb = np.interp(phases, time, wave["vlb"])
     tail = np.interp(phases, time, wave["vtail"])
 
-    g_left, g_right, s_left, s_right = pair_tables(folder, la, lb, tail, frequency)
+    g_left, g_right, carrier, slow = pair_tables(folder, la, lb, tail, frequency)
     share_left, share_right, share_tail = isf.pair_steering(g_left, g_right)
-    s_tail = tail_density(folder, code, float(np.mean(tail)), frequency)
+    s_tail, s_tail_slow = tail_density(folder, code, float(np.mean(tail)), frequency)
     s_tank, inductance = tank_density(folder, code, frequency)
+    k_push = pushing(folder, code, (frequency, wave["supply"]))
 
     capacitance = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
     q_max = capacitance * peak
-    tank_terms = [(gamma, s_tank)]
-    pair_terms = [(gamma * share_left, s_left), (gamma * share_right, s_right)]
-    tail_terms = [(gamma * share_tail, s_tail)]
-    total = isf.phase_noise_dbc(OFFSET, q_max, tank_terms + pair_terms + tail_terms)
-
-    def power(terms):
-        return sum(float(np.mean(np.asarray(g) ** 2 * np.asarray(s))) for g, s in terms)
-
-    parts = {"tank": power(tank_terms), "pair": power(pair_terms), "tail": power(tail_terms)}
-    whole = sum(parts.values())
+    white = {
+        "tank": [(gamma, s_tank)],
+        "pair": [(gamma * share_left, carrier[0]), (gamma * share_right, carrier[1])],
+        "tail": [(gamma * share_tail, s_tail)],
+    }
+    terms = {name: isf.phase_noise_dbc(OFFSET, q_max, sources) for name, sources in white.items()}
+    flicker = [isf.upconverted_power(gamma * share_left, slow[0]),
+               isf.upconverted_power(gamma * share_right, slow[1])]
+    terms["pair_flicker"] = isf.close_in_dbc(OFFSET, q_max, flicker)
+    terms["tail_pushing"] = isf.pushing_dbc(OFFSET, k_push, s_tail_slow)
+    total = isf.add_dbc(*terms.values())
 
     print("note: phase noise is an estimate from .noise densities and the ISF of one steady-state "
           "transient, since ngspice has no periodic noise analysis")
+    for mechanism in INCLUDED:
+        print(f"note: the estimate includes {mechanism}")
+    for mechanism in LEFT_OUT:
+        print(f"note: the estimate leaves out {mechanism}")
     print(f"pn_1mhz_dbc = {total:.2f}")
     print(f"pn_code = {code}")
     print(f"pn_f_ghz = {frequency / 1e9:.5f}")
     print(f"pn_vpk = {peak:.4f}")
     print(f"pn_c_diff_ff = {capacitance * 1e15:.1f}")
-    for name, value in parts.items():
-        print(f"pn_share_{name}_pct = {100 * value / whole:.1f}")
+    print(f"pn_push_mhz_per_ma = {k_push / 1e9:.4f}")
+    print(f"pn_tail_noise_1mhz_pa = {math.sqrt(s_tail_slow) * 1e12:.2f}")
+    whole = sum(10 ** (term / 10) for term in terms.values())
+    for name, term in terms.items():
+        print(f"pn_{name}_dbc = {term:.2f}")
+        print(f"pn_share_{name}_pct = {100 * 10 ** (term / 10) / whole:.1f}")
 
 
 def main():

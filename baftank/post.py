@@ -82,17 +82,19 @@ def device_voltages(wave, vdd):
     return pairs
 
 
-def tuning(folder):
+def steady_codes(folder, prefix, codes, span):
+    """Figures of steady runs at several codes; returns each code's frequency."""
     vdd = supply()
     stress_nets = sorted({net for terminals in STRESSED.values() for net in terminals} - {"vdd", "vss"})
-    for code in (0, 63):
-        path = os.path.join(folder, f"tuning_{code}.txt")
+    found = {}
+    for code in codes:
+        path = os.path.join(folder, f"{prefix}_{code}.txt")
         time, wave = measure.read_wrdata(path, ["vd", "vlo", "vdiv"])
-        start, stop = time[-1] - 40e-9, time[-1]
+        start, stop = time[-1] - span, time[-1]
         f_lo = measure.frequency(time, wave["vlo"], start, stop)
         f_div = measure.frequency(time, wave["vdiv"], start, stop, level=vdd / 2)
-        f_tank = measure.frequency(time, wave["vd"], start, stop)
-        report(f"f_code{code}_ghz", f_tank / 1e9)
+        found[code] = measure.frequency(time, wave["vd"], start, stop)
+        report(f"f_code{code}_ghz", found[code] / 1e9, digits=7)
         report("lo_div_ratio", f_lo / f_div)
         report("amplitude_vpk", measure.settled_amplitude(time, wave["vd"], start, stop))
         report("lo_swing_vpk", measure.settled_amplitude(time, wave["vlo"], start, stop))
@@ -101,6 +103,27 @@ def tuning(folder):
         device, worst = measure.worst_voltage(device_voltages(stress, vdd))
         report("vmax_device_v", worst)
         print(f"note: code {code}, the highest device voltage is {device}")
+    return found
+
+
+def tuning(folder):
+    steady_codes(folder, "tuning", (0, 63), 40e-9)
+
+
+# =============================================================================
+# Tail-step boundaries
+# =============================================================================
+
+BOUNDARIES = (15, 31, 47)
+
+
+def boundary(folder):
+    found = steady_codes(folder, "boundary", (15, 16, 31, 32, 47, 48), 25e-9)
+    errors = measure.step_errors(found, BOUNDARIES)
+    for code, error in errors.items():
+        report(f"step_{code}_{code + 1}_mhz", (found[code] - found[code + 1]) / 1e6)
+        report(f"step_error_{code}_{code + 1}_lsb", error)
+    report("step_error_lsb", max(abs(error) for error in errors.values()))
 
 
 # =============================================================================
@@ -108,12 +131,14 @@ def tuning(folder):
 # =============================================================================
 
 def pd_current(folder):
-    time, wave = measure.read_wrdata(os.path.join(folder, "pd_current.txt"), ["isup"])
+    time, wave = measure.read_wrdata(os.path.join(folder, "pd_current.txt"), ["isup", "iref", "ipins"])
     start, stop = time[-1] - 40e-9, time[-1]
     report("i_pd_ua", measure.average(time, wave["isup"], start, stop) * 1e6)
+    report("i_pd_iref_ua", measure.average(time, wave["iref"], start, stop) * 1e6)
+    report("i_pd_logic_pins_ua", measure.average(time, wave["ipins"], start, stop) * 1e6)
 
 
-BENCHES = {"startup": startup, "tuning": tuning, "pd_current": pd_current}
+BENCHES = {"startup": startup, "tuning": tuning, "boundary": boundary, "pd_current": pd_current}
 
 
 def main(argv):

@@ -6,15 +6,22 @@
 * The including deck sets .param code and .param pd_at (the time pd is asserted,
 * or a time past the run to leave it released).
 
-* Supply, through the package
+* Supply from the board's regulator and decoupling, then the package and
+* bond wire into the vdd pin. The ground return is ideal.
 vsup   vsupply 0       {vdd}
-rsup   vsupply vdd     0.2
-csup   vdd     0       1n
+rsup   vsupply vboard  0.05
+cboard vboard  nesr    100n
+rbesr  nesr    0       0.02
+lbond  vboard  npkg    1n
+rbond  npkg    vdd     0.1
 
-* Reference current from the radio, gated with pd
+* Reference current from the radio. Its source and output resistance are
+* switched off together in power-down, as the radio gates it.
 vrad   vradio  0       {vdd}
 iiref  vradio  irefsrc pwl(0 0 100p 50u {pd_at} 50u {pd_at+100p} 0)
-riref  irefsrc vradio  2meg
+riref  irefsrc rgate   2meg
+sref   rgate   vradio  0 pdsrc refgate
+.model refgate sw vt={-vdd/2} vh=0.05 ron=1 roff=1e15
 ciref  irefsrc 0       50f
 viref  irefsrc iref    0
 

@@ -1,11 +1,12 @@
 power-down current of the whole macro after running
 * =============================================================================
 * pd_current.sp
-* Supply current with pd asserted after 60 ns of oscillation
+* Current of every pin with pd asserted after 60 ns of oscillation
 * =============================================================================
 
+* Code 63 leaks most: every bank switch is on and every tail step enabled
 .include $ROOT/circuits/vco.sp
-.param code=32
+.param code=63
 .param pd_at=60n
 .include $ROOT/benches/macro_drive.sp
 
@@ -13,10 +14,14 @@ power-down current of the whole macro after running
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xvco.la) v(xvco.lb) i(vsup)
-tran 4p 200n
-let isup = -i(vsup)
-let vd   = v(xvco.la) - v(xvco.lb)
-wrdata pd_current.txt isup vd
+save v(xvco.la) v(xvco.lb) i(vsup) i(viref) i(vpd) i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5)
+tran 4p 240n
+
+* Net current into the macro from every source, vss being the return
+let ipins = -i(vb0) - i(vb1) - i(vb2) - i(vb3) - i(vb4) - i(vb5) - i(vpd)
+let isup  = -i(vsup) + i(viref) + ipins
+let iref  = i(viref)
+let vd    = v(xvco.la) - v(xvco.lb)
+wrdata pd_current.txt isup iref ipins vd
 .endc
 .end

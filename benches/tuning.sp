@@ -26,7 +26,7 @@ foreach code 0 63
   let vdiv = v(div4)
   wrdata tuning_{$code}.txt vd vlo vdiv
 
-  * Terminal voltages for the stress check, from 60 ns on
+  * Terminal voltages for the stress check, whole run
   let la        = v(xvco.la)
   let lb        = v(xvco.lb)
   let tail      = v(xvco.tail)

@@ -13,6 +13,14 @@ xpair la lb tail vss pair
 xtail iref pd b4 b5 tail vdd vss tail
 xbank la lb b0 b1 b2 b3 b4 b5 pd vdd vss bank
 
+* Tap decoupling, 20 pF beside the center tap. The pair's common source
+* returns about 0.5 mA at twice the carrier through the tap, which 20 pF
+* holds to about 1 mV. It also carries the release step ahead of the bond wire.
+xdec0 vdd vss cap_cmim w=57.7u l=57.7u      $ 5 pF, one of four, 1.6 ohm at 4.9 GHz together
+xdec1 vdd vss cap_cmim w=57.7u l=57.7u      $ as xdec0
+xdec2 vdd vss cap_cmim w=57.7u l=57.7u      $ as xdec0
+xdec3 vdd vss cap_cmim w=57.7u l=57.7u      $ as xdec0
+
 * Loads on the tank
 xbuf  la lb lo_p lo_n iref pd vdd vss cmlbuf
 xdiv  la lb pd div4 vdd vss divider

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from baftank import measure
+from baftank.measure import MeasureError
 
 F0 = 2.44e9
 
@@ -140,3 +141,43 @@ def test_columns_read_back(tmp_path):
     time, columns = measure.read_wrdata(path, ["div4", "vd"])
     assert list(columns["div4"]) == [0, 1, 0]
     assert time[-1] == 2e-12
+
+
+# =============================================================================
+# Bank steps
+# =============================================================================
+
+def ideal_bank(codes, jump=None):
+    """Frequencies of an LC tank whose capacitance grows one LSB a code."""
+    inductance, base, lsb = 4.1e-9, 0.83e-12, 5.8e-15
+    jump = jump or {}
+    extra = {code: lsb * sum(size for step, size in jump.items() if code > step) for code in codes}
+    return {code: 1 / (2 * math.pi * math.sqrt(inductance * (base + lsb * code + extra[code])))
+            for code in codes}
+
+
+def test_ideal_bank_has_no_step_error():
+    errors = measure.step_errors(ideal_bank([15, 16, 31, 32, 47, 48]), (15, 31, 47))
+    assert max(abs(error) for error in errors.values()) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [15, 47])
+def test_one_large_step_is_found_either_end(where):
+    codes = [15, 16, 31, 32, 47, 48]
+    errors = measure.step_errors(ideal_bank(codes, {where: 0.3}), (15, 31, 47))
+    # The large step also lifts the mean over 33 codes by 0.3 / 33
+    assert errors[where] == pytest.approx(1.3 / (1 + 0.3 / 33) - 1, rel=1e-6)
+    others = [code for code in (15, 31, 47) if code != where]
+    assert all(errors[code] == pytest.approx(1 / (1 + 0.3 / 33) - 1, rel=1e-6) for code in others)
+
+
+def test_short_step_is_negative():
+    errors = measure.step_errors(ideal_bank([15, 16, 31, 32, 47, 48], {31: -0.2}), (15, 31, 47))
+    assert errors[31] < -0.18
+
+
+def test_missing_step_code_fails():
+    with pytest.raises(MeasureError):
+        measure.step_errors(ideal_bank([15, 31, 32, 47, 48]), (15, 31, 47))
+    with pytest.raises(MeasureError):
+        measure.step_errors({15: 2.4e9, 16: 2.5e9}, (15,))
