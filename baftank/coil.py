@@ -10,20 +10,26 @@
 
 import argparse
 import math
+import os
 import sys
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+# One BLAS thread, so that a run stays single-threaded and its sums are
+# taken in one fixed order. This must come before numpy is imported.
+for _variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_variable, "1")
+
 import numpy as np
-from scipy import optimize, sparse
-from scipy.sparse import linalg as sparse_linalg
+from scipy import optimize
 
 COMMAND = "python3 -m baftank.coil tests/cases/coil_octagon.toml -o circuits/coil.sp"
 
 EPSILON0 = 8.8541878128e-12      # F/m
 MU0      = 4e-7 * math.pi        # H/m
 TNOM     = 27.0                  # C, ngspice default
+LOW      = 10e6                  # Hz, low-frequency inductance
 CM       = 1e-4                  # cm per um
 
 
@@ -283,6 +289,20 @@ def segment_inductances(segments):
     return values
 
 
+def inductance_matrix(segments):
+    """Partial inductance matrix in nH, self terms on the diagonal.
+
+    Each mutual is taken once and mirrored, so the matrix is exactly symmetric.
+    """
+    count = len(segments)
+    matrix = np.zeros((count, count))
+    for i, segment in enumerate(segments):
+        matrix[i, i] = self_inductance(segment.length, segment.width, segment.thickness)
+        for j in range(i + 1, count):
+            matrix[i, j] = matrix[j, i] = mutual(segment, segments[j])
+    return matrix
+
+
 # =============================================================================
 # Winding
 # =============================================================================
@@ -337,13 +357,97 @@ def build_winding(geometry):
 # Resistance and shunt elements
 # =============================================================================
 
-def series_resistance(segment, metal, frequency):
-    """Skin-effect resistance at one frequency, section 2.1.2, eqs. (10) to (12)."""
+def skin_depth(metal, frequency):
     rho = metal["sheet"] * metal["thickness"] * 1e-6
-    depth = math.sqrt(rho / (math.pi * MU0 * frequency))
-    t = metal["thickness"] * 1e-6
-    t_eff = depth * (1 - math.exp(-t / depth))
-    return rho * segment.length / (segment.width * t_eff)
+    return math.sqrt(rho / (math.pi * MU0 * frequency))
+
+
+def strip_filaments(center_um, width_um, thickness_um, count_x, count_y):
+    """Rectangular filaments (x, y, width, height) in um tiling one strip."""
+    dx, dy = width_um / count_x, thickness_um / count_y
+    x0 = center_um - width_um / 2
+    y0 = -thickness_um / 2
+    return [(x0 + (i + 0.5) * dx, y0 + (j + 0.5) * dy, dx, dy)
+            for i in range(count_x) for j in range(count_y)]
+
+
+def filament_resistance(conductors, currents, rho, frequency):
+    """AC resistance per metre of each conductor of a two-dimensional cross-section.
+
+    Every conductor is a list of parallel filaments that share one voltage drop
+    and carry the given total current between them. The partial inductance of
+    two filaments per unit length is -mu0/(2 pi) ln(d); the constant of the log
+    drops out because it only adds the same voltage to every filament of a
+    conductor. A filament's own d is the GMD of a rectangle, 0.2235 (w + h),
+    as in section 2.1.1 of the dissertation.
+    """
+    cells = np.array([cell for conductor in conductors for cell in conductor]) * 1e-6
+    owner = np.concatenate([[k] * len(c) for k, c in enumerate(conductors)])
+    count, groups = len(cells), len(conductors)
+
+    distance = np.hypot(cells[:, 0, None] - cells[None, :, 0],
+                        cells[:, 1, None] - cells[None, :, 1])
+    np.fill_diagonal(distance, 0.2235 * (cells[:, 2] + cells[:, 3]))
+    inductance = -MU0 / (2 * math.pi) * np.log(distance)
+    resistance = rho / (cells[:, 2] * cells[:, 3])
+
+    incidence = np.zeros((count, groups))
+    incidence[np.arange(count), owner] = 1.0
+    matrix = np.block([
+        [np.diag(resistance) + 2j * math.pi * frequency * inductance, -incidence],
+        [incidence.T, np.zeros((groups, groups))],
+    ])
+    right = np.concatenate([np.zeros(count), np.asarray(currents, float)]).astype(complex)
+    current = np.linalg.solve(matrix, right)[:count]
+    loss = resistance * np.abs(current) ** 2
+    return [float(loss[owner == k].sum()) / abs(currents[k]) ** 2 for k in range(groups)]
+
+
+def crowding_factors(geometry):
+    """AC over DC resistance of each turn and of each layer's lone strip.
+
+    The cross-section through the flats holds the three turns on either side,
+    with the differential current up one side and down the other, so the
+    factors take in the skin effect on every face of the strip, the edge
+    crowding, and the crowding toward the inner edge of the inner turns that
+    section 3.2.1 of the dissertation describes. Filaments are a quarter of a
+    skin depth or less on a side. A crossing piece is given the factor of a
+    lone strip of its layer.
+    """
+    frequency = geometry["frequency"]
+    width = geometry["width"]
+    pitch = width + geometry["spacing"]
+    centers = [geometry["outer"] / 2 - width / 2 - k * pitch for k in range(3)]
+    factors = {}
+    for name, metal in geometry["layers"].items():
+        rho = metal["sheet"] * metal["thickness"] * 1e-6
+        step = skin_depth(metal, frequency) * 1e6 / 4
+        count_x = max(4, math.ceil(width / step))
+        count_y = max(2, math.ceil(metal["thickness"] / step))
+        dc = rho / (width * metal["thickness"] * 1e-12)
+
+        def strip(center):
+            return strip_filaments(center, width, metal["thickness"], count_x, count_y)
+
+        lone = filament_resistance([strip(0.0)], [1.0], rho, frequency)[0]
+        factors[(name, None)] = lone / dc
+        if name == geometry["winding"]:
+            conductors = [strip(-c) for c in centers] + [strip(c) for c in centers]
+            values = filament_resistance(conductors, [1, 1, 1, -1, -1, -1], rho, frequency)
+            for turn in range(3):
+                factors[(name, turn)] = 0.5 * (values[turn] + values[turn + 3]) / dc
+    return factors
+
+
+def series_resistance(segment, metal, factor):
+    """AC resistance of one segment, DC value times its crowding factor."""
+    return factor * metal["sheet"] * segment.length / segment.width
+
+
+def segment_factor(segment, factors):
+    if segment.name.startswith("t"):
+        return factors.get((segment.layer, int(segment.name[1])), factors[(segment.layer, None)])
+    return factors[(segment.layer, None)]
 
 
 def microstrip_factor(width, height):
@@ -400,7 +504,8 @@ class Element:
 
 def build_network(geometry):
     segments = build_winding(geometry)
-    inductances = segment_inductances(segments)
+    matrix = inductance_matrix(segments)
+    factors = crowding_factors(geometry)
     count = len(segments)
     middle = count // 2
 
@@ -414,15 +519,15 @@ def build_network(geometry):
         return f"n{index:02d}"
 
     elements = []
-    for index, (segment, inductance) in enumerate(zip(segments, inductances)):
+    for index, segment in enumerate(segments):
         metal = geometry["layers"][segment.layer]
         label = f"{segment.name} {segment.layer} {segment.length:.1f} um"
         head, tail, inner = node(index), node(index + 1), f"m{index + 1:02d}"
-        resistance = series_resistance(segment, metal, geometry["frequency"])
+        resistance = series_resistance(segment, metal, segment_factor(segment, factors))
         c_ox, g_sub, c_sub = shunt_elements(segment, geometry)
         elements.append(Element(f"r{index + 1:02d}", head, inner, resistance, metal["tc1"],
                                 label, series=True))
-        elements.append(Element(f"l{index + 1:02d}", inner, tail, inductance * 1e-9))
+        elements.append(Element(f"l{index + 1:02d}", inner, tail, matrix[index, index] * 1e-9))
         for end, terminal in (("a", head), ("b", tail)):
             substrate = f"s{index + 1:02d}{end}"
             elements.append(Element(f"cox{index + 1:02d}{end}", terminal, substrate, c_ox / 2))
@@ -430,7 +535,45 @@ def build_network(geometry):
             elements.append(Element(f"csub{index + 1:02d}{end}", substrate, "sub", c_sub / 2))
 
     elements += coupling_capacitors(segments, geometry, node)
+    elements += mutual_couplings(matrix)
     return segments, elements
+
+
+def mutual_couplings(matrix):
+    """K elements for every pair of segments with a mutual, written to six digits.
+
+    A perpendicular pair has no mutual and gets no K. The matrix that the
+    rounded coefficients give must stay positive definite, or the transient
+    solution of the coupled inductors is not stable.
+    """
+    count = len(matrix)
+    diagonal = np.sqrt(np.diag(matrix))
+    elements = []
+    for i in range(count):
+        for j in range(i + 1, count):
+            if matrix[i, j] == 0.0:
+                continue
+            coefficient = float(f"{matrix[i, j] / (diagonal[i] * diagonal[j]):.6e}")
+            if abs(coefficient) >= 1:
+                raise CoilError(f"segments {i + 1} and {j + 1} couple with k = {coefficient}")
+            elements.append(Element(f"k{i + 1:02d}{j + 1:02d}", f"l{i + 1:02d}",
+                                    f"l{j + 1:02d}", coefficient))
+    smallest = np.linalg.eigvalsh(coupled_matrix(
+        [float(f"{value:.6e}") for value in np.diag(matrix)], elements))[0]
+    if not smallest > 0:
+        raise CoilError(f"partial inductance matrix is not positive definite "
+                        f"(smallest eigenvalue {smallest:.3e} nH)")
+    return elements
+
+
+def coupled_matrix(selfs, couplings):
+    """Inductance matrix from the self values and the K elements between them."""
+    matrix = np.diag(np.asarray(selfs, float))
+    root = np.sqrt(np.diag(matrix))
+    for element in couplings:
+        i, j = int(element.plus[1:]) - 1, int(element.minus[1:]) - 1
+        matrix[i, j] = matrix[j, i] = element.value * root[i] * root[j]
+    return matrix
 
 
 def coupling_capacitors(segments, geometry, node):
@@ -481,38 +624,55 @@ def coupling_capacitors(segments, geometry, node):
 
 
 class Network:
-    """Nodal matrices of the model with ct and sub at AC ground."""
+    """Nodal matrices of the model with ct and sub at AC ground.
 
-    def __init__(self, elements, temperature):
-        nodes = sorted({n for e in elements for n in (e.plus, e.minus)} - {"ct", "sub"})
+    In the common mode la and lb are tied into one node, and the impedance is
+    taken from that node to ct.
+    """
+
+    def __init__(self, elements, temperature, common=False):
+        rename = {"lb": "la"} if common else {}
+        plain = [replace(e, plus=rename.get(e.plus, e.plus), minus=rename.get(e.minus, e.minus))
+                 for e in elements if e.name[0] != "k"]
+        nodes = sorted({n for e in plain for n in (e.plus, e.minus)} - {"ct", "sub"})
         index = {name: k for k, name in enumerate(nodes)}
-        stamps = {"r": ([], [], []), "l": ([], [], []), "c": ([], [], [])}
-        for element in elements:
-            kind = element.name[0]
-            if kind == "r":
-                value = 1 / (element.value * (1 + element.tc1 * (temperature - TNOM)))
-            else:
-                value = 1 / element.value if kind == "l" else element.value
-            rows, columns, values = stamps[kind]
-            a, b = index.get(element.plus), index.get(element.minus)
-            for p, q, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if p is not None and q is not None:
-                    rows.append(p)
-                    columns.append(q)
-                    values.append(sign * value)
         size = len(nodes)
-        self.matrices = {kind: sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
-                         for kind, (rows, columns, values) in stamps.items()}
+
+        def incidence(branches):
+            matrix = np.zeros((size, len(branches)))
+            for k, element in enumerate(branches):
+                for terminal, sign in ((element.plus, 1.0), (element.minus, -1.0)):
+                    if terminal in index:
+                        matrix[index[terminal], k] = sign
+            return matrix
+
+        resistors = [e for e in plain if e.name[0] == "r"]
+        capacitors = [e for e in plain if e.name[0] == "c"]
+        inductors = [e for e in plain if e.name[0] == "l"]
+        couplings = [e for e in elements if e.name[0] == "k"]
+
+        conductance = np.array([1 / (e.value * (1 + e.tc1 * (temperature - TNOM)))
+                                for e in resistors])
+        a_r, a_c, a_l = incidence(resistors), incidence(capacitors), incidence(inductors)
+        inverse = np.linalg.inv(coupled_matrix([e.value for e in inductors], couplings))
+        self.matrices = {
+            "r": a_r @ np.diag(conductance) @ a_r.T,
+            "c": a_c @ np.diag([e.value for e in capacitors]) @ a_c.T,
+            "l": a_l @ inverse @ a_l.T,
+        }
         self.current = np.zeros(size, complex)
         self.current[index["la"]] = 1.0
-        self.current[index["lb"]] = -1.0
-        self.la, self.lb = index["la"], index["lb"]
+        if not common:
+            self.current[index["lb"]] = -1.0
+        self.la, self.lb = index["la"], index.get("lb")
 
     def impedance(self, frequency):
         omega = 2 * math.pi * frequency
         matrix = (self.matrices["r"] + 1j * omega * self.matrices["c"]
                   + self.matrices["l"] / (1j * omega))
-        voltage = sparse_linalg.spsolve(matrix.tocsc(), self.current)
+        voltage = np.linalg.solve(matrix, self.current)
+        if self.lb is None:
+            return voltage[self.la]
         return voltage[self.la] - voltage[self.lb]
 
 
@@ -521,8 +681,8 @@ def differential_impedance(elements, frequency, temperature):
     return Network(elements, temperature).impedance(frequency)
 
 
-def figures(elements, frequency, temperature):
-    z = differential_impedance(elements, frequency, temperature)
+def figures(elements, frequency, temperature, common=False):
+    z = Network(elements, temperature, common).impedance(frequency)
     return z.imag / (2 * math.pi * frequency), z.imag / z.real
 
 
@@ -559,17 +719,25 @@ def generate(geometry):
         factor = optimize.brentq(excess, 1.0, 20.0, xtol=1e-9, rtol=1e-9)
     elements = scale_series(base, factor)
 
+    couplings = [e for e in elements if e.name[0] == "k"]
+    selfs = [e.value * 1e9 for e in elements if e.name[0] == "l"]
     l_diff, q_diff = figures(elements, frequency, temperature)
     return {
-        "segments": segments,
-        "elements": elements,
-        "l_diff":   l_diff,
-        "q_diff":   q_diff,
-        "q_raw":    q_raw,
-        "q_hot":    figures(elements, frequency, 85.0)[1],
-        "factor":   factor,
-        "srf":      self_resonance(elements, temperature),
-        "r_series": sum(e.value for e in elements if e.series),
+        "segments":    segments,
+        "elements":    elements,
+        "l_diff":      l_diff,
+        "l_diff_low":  figures(elements, LOW, temperature)[0],
+        "q_diff":      q_diff,
+        "q_raw":       q_raw,
+        "q_hot":       figures(elements, frequency, 85.0)[1],
+        "l_cm_low":    figures(elements, LOW, temperature, common=True)[0],
+        "l_cm":        figures(elements, 2 * frequency, temperature, common=True)[0],
+        "couplings":   len(couplings),
+        "eigenvalue":  float(np.linalg.eigvalsh(coupled_matrix(selfs, couplings))[0]),
+        "factor":      factor,
+        "srf":         self_resonance(elements, temperature),
+        "r_series":    sum(e.value for e in elements if e.series),
+        "r_raw":       sum(e.value for e in base if e.series),
     }
 
 
@@ -579,6 +747,7 @@ def generate(geometry):
 
 def netlist(geometry, result):
     frequency = geometry["frequency"]
+    ghz = frequency / 1e9
     srf = result["srf"]
     srf_text = f"{srf / 1e9:8.4f} GHz" if srf else "none below 200 GHz"
     tc1_text = " and ".join(f"{metal['tc1'] * 1e6:.0f} ppm/K on {name}"
@@ -591,48 +760,64 @@ def netlist(geometry, result):
         "* Segmented pi model of the center-tapped octagon coil",
         "* =============================================================================",
         "*",
-        f"* L_diff             {result['l_diff'] * 1e9:8.4f} nH at {frequency / 1e9:.2f} GHz, "
-        f"{geometry['temperature']:.0f} C",
+        f"* Figures at {geometry['temperature']:.0f} C with ct and sub at AC ground.",
+        "*",
+        f"* L_diff             {result['l_diff_low'] * 1e9:8.4f} nH at {LOW / 1e6:.0f} MHz, la to lb",
+        f"* L_diff             {result['l_diff'] * 1e9:8.4f} nH at {ghz:.2f} GHz, apparent",
         f"* Q_diff             {result['q_diff']:8.4f}",
         f"* Q_diff at 85 C     {result['q_hot']:8.4f}",
         f"* Q_diff uncapped    {result['q_raw']:8.4f}",
         f"* resistance factor  {result['factor']:8.4f}",
+        f"* L_common           {result['l_cm_low'] * 1e9:8.4f} nH at {LOW / 1e6:.0f} MHz, "
+        "ct to la and lb tied",
+        f"* L_common           {result['l_cm'] * 1e9:8.4f} nH at {2 * ghz:.2f} GHz, apparent",
         f"* self-resonance     {srf_text}",
-        f"* series R           {result['r_series']:8.4f} ohm, la to lb",
+        f"* series R           {result['r_raw']:8.4f} ohm, la to lb, uncapped",
+        f"* series R           {result['r_series']:8.4f} ohm, la to lb, with the Q cap",
+        f"* K couplings        {result['couplings']:8d}",
+        f"* smallest eigenvalue{result['eigenvalue']:9.4f} nH, partial inductance matrix",
         "*",
         "* Series resistors carry the measured TC1 of the kit's aluminium top metals,",
         f"* {tc1_text} (SG13G2 Process",
         "* Specification, section 2.13), referred to the ngspice tnom of 27 C.",
-        "* The model is valid for the differential mode only, because each inductor",
-        "* holds its segment's self inductance plus its signed mutuals to all others.",
-        f"* Series resistance keeps its {frequency / 1e9:.2f} GHz skin-effect value at every "
-        "frequency,",
-        "* so Q far from that frequency is only approximate.",
+        "* Each inductor holds its segment's Greenhouse self inductance, and a K element",
+        "* couples every pair of segments that are not perpendicular, so the model holds",
+        "* for the differential mode and for the common mode through ct.",
+        f"* Series resistance is the {ghz:.2f} GHz value of a filament solution of the",
+        "* differential cross-section, kept at every frequency, so Q far from that",
+        "* frequency and in the common mode is only approximate.",
         "",
         ".subckt coil la lb ct sub",
     ]
 
-    segment_elements = [e for e in result["elements"] if not e.name.startswith("c")
+    elements = result["elements"]
+    couplings = [e for e in elements if e.name[0] == "k"]
+    segment_elements = [e for e in elements if e.name[0] in "rl"
                         or e.name.startswith(("cox", "csub"))]
-    coupling = [e for e in result["elements"] if e not in segment_elements]
+    capacitors = [e for e in elements if e not in segment_elements and e not in couplings]
 
     def row(element):
         kind = element.name[0]
+        if kind == "k":
+            return f"{element.name:<9} {element.plus:<4} {element.minus:<4} {element.value: .6e}"
         text = f"{element.name:<9} {element.plus:<4} {element.minus:<4} {element.value:.6e}"
         if kind == "r" and element.tc1:
             text += f" tc1={element.tc1:.4e}"
         return text
 
-    lines += ["", "* -----------------------------------------------------------------------------",
-              "* Segments", "* -----------------------------------------------------------------------------"]
+    def title(text):
+        return ["", "* " + "-" * 77, f"* {text}", "* " + "-" * 77]
+
+    lines += title("Segments")
     for element in segment_elements:
         if element.note:
             lines += ["", f"* {element.note}"]
         lines.append(row(element))
 
-    lines += ["", "* -----------------------------------------------------------------------------",
-              "* Turn and crossing coupling", "* -----------------------------------------------------------------------------"]
-    lines += [row(element) for element in coupling]
+    lines += title("Turn and crossing coupling")
+    lines += [row(element) for element in capacitors]
+    lines += title("Mutual inductance")
+    lines += [row(element) for element in couplings]
     lines += ["", ".ends coil", ""]
     return "\n".join(lines)
 
@@ -640,11 +825,15 @@ def netlist(geometry, result):
 def summary(result):
     srf = result["srf"]
     return "\n".join([
+        f"L_diff_low        = {result['l_diff_low'] * 1e9:.4f} nH",
         f"L_diff            = {result['l_diff'] * 1e9:.4f} nH",
         f"Q_diff            = {result['q_diff']:.4f}",
         f"Q_diff_85c        = {result['q_hot']:.4f}",
         f"Q_diff_uncapped   = {result['q_raw']:.4f}",
         f"resistance_factor = {result['factor']:.4f}",
+        f"L_common_low      = {result['l_cm_low'] * 1e9:.4f} nH",
+        f"L_common          = {result['l_cm'] * 1e9:.4f} nH",
+        f"series_r          = {result['r_series']:.4f} ohm",
         f"self_resonance    = {srf / 1e9:.3f} GHz" if srf else "self_resonance    = none",
     ])
 
