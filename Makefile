@@ -8,16 +8,17 @@ CONFIG := signoff/baftank.toml
 CORNER ?= tt
 
 include Makefile.coil
+include Makefile.layout
 
-.PHONY: build test startup sim signoff
+.PHONY: build test startup sim signoff reltol crossings
 
 # =============================================================================
 # Build and tests
 # =============================================================================
 
 # The coil netlist and the sizing tables are regenerated and must equal the
-# committed ones.
-build:
+# committed ones. The core's GDS is drawn into build/layout.
+build: layout extract
 	mkdir -p build
 	$(PYTHON) -m baftank.coil tests/cases/coil_octagon.toml -o build/coil.sp
 	cmp build/coil.sp circuits/coil.sp
@@ -50,3 +51,19 @@ reltol:
 	mkdir -p build
 	sed 's/reltol=1e-4/reltol=1e-5/' $(CONFIG) > build/reltol.toml
 	signoff sim build/reltol.toml startup --corner $(CORNER) --out build/signoff/reltol
+
+# Shortest block benches at the crossings of the specification's ranges: slow
+# and cold, fast and hot at low supply, and passives against transistors. The
+# two passive corners are added to a copy of the configuration in build/.
+CROSS_BENCHES := pair_block tail_block bank_block cmlbuf_block divider_block bias_loop
+
+crossings: layout
+	mkdir -p build
+	cp $(CONFIG) build/crossings.toml
+	printf '%s\n' '' '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 85' \
+	    'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' '' '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' \
+	    'vdd = 1.32' 'temp = -20' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' >> build/crossings.toml
+	signoff sim build/crossings.toml $(CROSS_BENCHES) --corner ss_cold,ss_bcs,ff_wcs \
+	    --out build/signoff/crossings | tee build/crossings.log
+	signoff sim build/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 \
+	    --out build/signoff/crossings_low | tee build/crossings_low.log

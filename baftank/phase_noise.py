@@ -157,7 +157,7 @@ def tail_density(folder, code, tail, frequency, offset=OFFSET):
         "vsup  vdd  0    {vdd}", "vvss  vss  0    0", "vpd   pd   0    0",
         "iiref vdd  iref 50u", "ciref iref 0    1p",
         f"vt    tail 0    dc {tail:.6f} ac 1", "ht    nt   0    vt 1",
-        "xt    iref pd b4 b5 tail vdd vss tail",
+        "xt    iref pd b3 b4 b5 tail bias vdd vss tail",
         ".control", "set num_threads=1",
         f"noise v(nt) vt lin 1 {2 * frequency:.6e} {2 * frequency:.6e}", "print onoise_spectrum",
         f"noise v(nt) vt lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum", ".endc"]

@@ -56,7 +56,9 @@ def startup(folder):
 # Code ends
 # =============================================================================
 
-# Drain, gate and source nets of the devices that the tank swing reaches
+# Drain, gate and source nets of the devices that the tank swing reaches. The
+# bank's switches are left to bank_block, which drives them with 1.2 V peak,
+# because the extracted bank's inner nets can't be probed through the macro.
 STRESSED = {
     "pair xm1":          ("la", "lb", "tail"),
     "pair xm2":          ("lb", "la", "tail"),
@@ -66,8 +68,6 @@ STRESSED = {
     "divider xfp xmp":   ("div_op", "div_gp", "vdd"),
     "divider xfn xmn":   ("div_on", "div_gn", "vss"),
     "divider xfn xmp":   ("div_on", "div_gn", "vdd"),
-    "bank bit 0 switch": ("bit0_na", "bit0_gate", "bit0_nb"),
-    "bank bit 5 switch": ("bit5_na", "bit5_gate", "bit5_nb"),
 }
 
 
@@ -114,11 +114,11 @@ def tuning(folder):
 # Tail-step boundaries
 # =============================================================================
 
-BOUNDARIES = (15, 31, 47)
+BOUNDARIES = (7, 15, 31, 47)
 
 
 def boundary(folder):
-    found = steady_codes(folder, "boundary", (15, 16, 31, 32, 47, 48), 25e-9)
+    found = steady_codes(folder, "boundary", (7, 8, 15, 16, 31, 32, 47, 48), 20e-9)
     errors = measure.step_errors(found, BOUNDARIES)
     for code, error in errors.items():
         report(f"step_{code}_{code + 1}_mhz", (found[code] - found[code + 1]) / 1e6)

@@ -50,7 +50,7 @@ let omega = 2*pi*2.44e9
 * Capacitance by code
 * =============================================================================
 
-foreach code 0 1 2 4 8 16 32 15 31 47 48 63
+foreach code 0 1 2 4 7 8 16 32 15 31 47 48 63
   let cv = $code
   let bit0 = cv - 2*floor(cv/2)
   let bit1 = floor(cv/2) - 2*floor(cv/4)
@@ -114,6 +114,21 @@ echo "step_15_16_ff = $&step_15_16"
 echo "step_31_32_ff = $&step_31_32"
 echo "step_47_48_ff = $&step_47_48"
 
+* Steps the search counts on, in mean LSB over the whole range. The trims set
+* the tail-step ones near 0.86; a step under half an LSB would leave a code
+* that calibration can't reach.
+let mean_lsb = ($cap_63 - $cap_0)/63
+let steps = vector(5)
+let steps[0] = ($cap_1 - $cap_0)/mean_lsb
+let steps[1] = ($cap_8 - $cap_7)/mean_lsb
+let steps[2] = step_15_16/mean_lsb
+let steps[3] = step_31_32/mean_lsb
+let steps[4] = step_47_48/mean_lsb
+let min_step = minimum(steps)
+let max_step = maximum(steps)
+echo "min_step_lsb = $&min_step"
+echo "max_step_lsb = $&max_step"
+
 * =============================================================================
 * Device stress in transient
 * =============================================================================
@@ -127,54 +142,51 @@ foreach code 0 63
   alterparam c4 = $&on
   alterparam c5 = $&on
   reset
+  * One unit of each bit and the three trim units, since every unit of a bit
+  * shares its gate and bias lines. Probes are written out by name, because
+  * names built at run time do not reach the extracted netlist.
   save vdd pd b0 b1 b2 b3 b4 b5 xdut.vmid
-  let k = 0
-  while k < 6
-    set kk = $&k
-    save xdut.nbit{$kk} xdut.gate{$kk} xdut.bias{$kk}
-    let j = 0
-    while j < 2^k
-      set jj = $&j
-      save xdut.xb{$kk}u{$jj}.na xdut.xb{$kk}u{$jj}.nb
-      let j = j + 1
-    end
-    let k = k + 1
-  end
+  save xdut.nbit0 xdut.gate0 xdut.bias0 xdut.nbit1 xdut.gate1 xdut.bias1 xdut.nbit2 xdut.gate2 xdut.bias2 xdut.nbit3 xdut.gate3 xdut.bias3 xdut.nbit4 xdut.gate4 xdut.bias4 xdut.nbit5 xdut.gate5 xdut.bias5
+  save xdut.xb0u0.na xdut.xb0u0.nb xdut.xb1u0.na xdut.xb1u0.nb xdut.xb2u0.na xdut.xb2u0.nb xdut.xb3u0.na xdut.xb3u0.nb xdut.xb4u0.na xdut.xb4u0.nb xdut.xb5u0.na xdut.xb5u0.nb xdut.xb3u7.na xdut.xb3u7.nb xdut.xb4u15.na xdut.xb4u15.nb xdut.xb5u31.na xdut.xb5u31.nb
   tran 2p 4n
 
   * Drivers, rails and bias nodes all lie inside this span
   let top = max(maximum(v(vdd)), maximum(v(xdut.vmid)))
   let bottom = minimum(v(xdut.vmid))
-  let k = 0
-  while k < 6
-    set kk = $&k
-    let top = max(top, max(maximum(v(b{$kk})), maximum(v(xdut.nbit{$kk}))))
-    let top = max(top, max(maximum(v(xdut.gate{$kk})), maximum(v(xdut.bias{$kk}))))
-    let bottom = min(bottom, min(minimum(v(b{$kk})), minimum(v(xdut.nbit{$kk}))))
-    let bottom = min(bottom, min(minimum(v(xdut.gate{$kk})), minimum(v(xdut.bias{$kk}))))
-    let k = k + 1
-  end
+  let top = max(top, max(max(maximum(v(b0)), maximum(v(xdut.nbit0))), max(maximum(v(xdut.gate0)), maximum(v(xdut.bias0)))))
+  let bottom = min(bottom, min(min(minimum(v(b0)), minimum(v(xdut.nbit0))), min(minimum(v(xdut.gate0)), minimum(v(xdut.bias0)))))
+  let top = max(top, max(max(maximum(v(b1)), maximum(v(xdut.nbit1))), max(maximum(v(xdut.gate1)), maximum(v(xdut.bias1)))))
+  let bottom = min(bottom, min(min(minimum(v(b1)), minimum(v(xdut.nbit1))), min(minimum(v(xdut.gate1)), minimum(v(xdut.bias1)))))
+  let top = max(top, max(max(maximum(v(b2)), maximum(v(xdut.nbit2))), max(maximum(v(xdut.gate2)), maximum(v(xdut.bias2)))))
+  let bottom = min(bottom, min(min(minimum(v(b2)), minimum(v(xdut.nbit2))), min(minimum(v(xdut.gate2)), minimum(v(xdut.bias2)))))
+  let top = max(top, max(max(maximum(v(b3)), maximum(v(xdut.nbit3))), max(maximum(v(xdut.gate3)), maximum(v(xdut.bias3)))))
+  let bottom = min(bottom, min(min(minimum(v(b3)), minimum(v(xdut.nbit3))), min(minimum(v(xdut.gate3)), minimum(v(xdut.bias3)))))
+  let top = max(top, max(max(maximum(v(b4)), maximum(v(xdut.nbit4))), max(maximum(v(xdut.gate4)), maximum(v(xdut.bias4)))))
+  let bottom = min(bottom, min(min(minimum(v(b4)), minimum(v(xdut.nbit4))), min(minimum(v(xdut.gate4)), minimum(v(xdut.bias4)))))
+  let top = max(top, max(max(maximum(v(b5)), maximum(v(xdut.nbit5))), max(maximum(v(xdut.gate5)), maximum(v(xdut.bias5)))))
+  let bottom = min(bottom, min(min(minimum(v(b5)), minimum(v(xdut.nbit5))), min(minimum(v(xdut.gate5)), minimum(v(xdut.bias5)))))
   let vmax = max(0, top - bottom)
 
-  * Every unit switch
+  * Unit switches
   let node_low = 10
-  let k = 0
-  while k < 6
-    set kk = $&k
-    let j = 0
-    while j < 2^k
-      set jj = $&j
-      let node_a = v(xdut.xb{$kk}u{$jj}.na)
-      let node_b = v(xdut.xb{$kk}u{$jj}.nb)
-      let vgs = maximum(abs(v(xdut.gate{$kk}) - node_a))
-      let vgd = maximum(abs(v(xdut.gate{$kk}) - node_b))
-      let vds = maximum(abs(node_a - node_b))
-      let vmax = max(max(vmax, vgs), max(vgd, vds))
-      let node_low = min(node_low, min(minimum(node_a), minimum(node_b)))
-      let j = j + 1
-    end
-    let k = k + 1
-  end
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate0) - v(xdut.xb0u0.na))), max(maximum(abs(v(xdut.gate0) - v(xdut.xb0u0.nb))), maximum(abs(v(xdut.xb0u0.na) - v(xdut.xb0u0.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb0u0.na)), minimum(v(xdut.xb0u0.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate1) - v(xdut.xb1u0.na))), max(maximum(abs(v(xdut.gate1) - v(xdut.xb1u0.nb))), maximum(abs(v(xdut.xb1u0.na) - v(xdut.xb1u0.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb1u0.na)), minimum(v(xdut.xb1u0.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate2) - v(xdut.xb2u0.na))), max(maximum(abs(v(xdut.gate2) - v(xdut.xb2u0.nb))), maximum(abs(v(xdut.xb2u0.na) - v(xdut.xb2u0.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb2u0.na)), minimum(v(xdut.xb2u0.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate3) - v(xdut.xb3u0.na))), max(maximum(abs(v(xdut.gate3) - v(xdut.xb3u0.nb))), maximum(abs(v(xdut.xb3u0.na) - v(xdut.xb3u0.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb3u0.na)), minimum(v(xdut.xb3u0.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate4) - v(xdut.xb4u0.na))), max(maximum(abs(v(xdut.gate4) - v(xdut.xb4u0.nb))), maximum(abs(v(xdut.xb4u0.na) - v(xdut.xb4u0.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb4u0.na)), minimum(v(xdut.xb4u0.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate5) - v(xdut.xb5u0.na))), max(maximum(abs(v(xdut.gate5) - v(xdut.xb5u0.nb))), maximum(abs(v(xdut.xb5u0.na) - v(xdut.xb5u0.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb5u0.na)), minimum(v(xdut.xb5u0.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate3) - v(xdut.xb3u7.na))), max(maximum(abs(v(xdut.gate3) - v(xdut.xb3u7.nb))), maximum(abs(v(xdut.xb3u7.na) - v(xdut.xb3u7.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb3u7.na)), minimum(v(xdut.xb3u7.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate4) - v(xdut.xb4u15.na))), max(maximum(abs(v(xdut.gate4) - v(xdut.xb4u15.nb))), maximum(abs(v(xdut.xb4u15.na) - v(xdut.xb4u15.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb4u15.na)), minimum(v(xdut.xb4u15.nb))))
+  let vmax = max(vmax, max(maximum(abs(v(xdut.gate5) - v(xdut.xb5u31.na))), max(maximum(abs(v(xdut.gate5) - v(xdut.xb5u31.nb))), maximum(abs(v(xdut.xb5u31.na) - v(xdut.xb5u31.nb))))))
+  let node_low = min(node_low, min(minimum(v(xdut.xb5u31.na)), minimum(v(xdut.xb5u31.nb))))
   echo "vmax_code{$code}_v = $&vmax"
   set vmax_{$code} = "$&vmax"
 

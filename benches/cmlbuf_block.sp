@@ -22,7 +22,7 @@ rpd    pd_s   pd 1k
 iref   vradio iref  pulse({50u*active} 50u 0 100p 100p 1 2)
 rref   vradio iref  1meg
 cref   iref   0     100f
-xdiode iref   iref  vss  vss  sg13_lv_nmos  w=5u  l=0.25u  ng=1
+xdiode iref   iref  vss  vss  sg13_lv_nmos  w=4.5u  l=1.5u  ng=1
 
 * =============================================================================
 * Tank source and LO load
@@ -65,7 +65,7 @@ foreach freq 2.44e9 2.8e9
   alterparam fin=$freq
   reset
   save lo_p lo_n inp inn vsup#branch
-  tran 2p 8n
+  tran 2p 40n
   let lo_diff = v(lo_p) - v(lo_n)
   let in_diff = v(inp) - v(inn)
 
@@ -74,11 +74,11 @@ foreach freq 2.44e9 2.8e9
   let t_out = -1
   let t_in = -1
   let i_avg = 1
-  meas tran top max lo_diff from=5n to=8n > /dev/null
-  meas tran bottom min lo_diff from=5n to=8n > /dev/null
-  meas tran t_out trig lo_diff val=0 rise=1 td=5n targ lo_diff val=0 rise=7 td=5n > /dev/null
-  meas tran t_in trig in_diff val=0 rise=1 td=5n targ in_diff val=0 rise=7 td=5n > /dev/null
-  meas tran i_avg avg vsup#branch from=5n to={5n+7/$freq} > /dev/null
+  meas tran top max lo_diff from=37n to=40n > /dev/null
+  meas tran bottom min lo_diff from=37n to=40n > /dev/null
+  meas tran t_out trig lo_diff val=0 rise=1 td=37n targ lo_diff val=0 rise=7 td=37n > /dev/null
+  meas tran t_in trig in_diff val=0 rise=1 td=37n targ in_diff val=0 rise=7 td=37n > /dev/null
+  meas tran i_avg avg vsup#branch from=37n to={37n+7/$freq} > /dev/null
 
   * A failed meas keeps the sentinel, so nothing is printed for it
   if (top > 0) & (bottom < 0) & (t_out > 0) & (t_in > 0) & (i_avg < 0)

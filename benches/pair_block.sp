@@ -17,12 +17,12 @@ vbits bits 0    {vdd*bit}
 vpa   pa   vdd  dc 0 ac 0.5
 vpb   pb   vdd  dc 0 ac 0.5 180
 xpair pa pb ptail 0 pair
-xtail iref 0 bits bits ptail vdd 0 tail
+xtail iref 0 bits bits bits ptail bias vdd 0 tail
 
 * Tank with its loads at the same code, wire loads left out
 xcoil ta tb vdd 0 coil
 xbank ta tb bits bits bits bits bits bits 0 vdd 0 bank
-xbuf  ta tb lop lon iref 0 vdd 0 cmlbuf
+xbuf  ta tb lop lon bias 0 vdd 0 cmlbuf
 xdiv  ta tb 0 div4 vdd 0 divider
 clop  lop  0    100f
 clon  lon  0    100f

@@ -15,8 +15,6 @@ set wr_singlescale
 set wr_vecnames
 save v(xvco.la) v(xvco.lb) v(lo_p) v(lo_n) v(div4) v(xvco.tail) v(xvco.xbuf.tail)
 + v(xvco.xdiv.gate_p) v(xvco.xdiv.front_p) v(xvco.xdiv.gate_n) v(xvco.xdiv.front_n)
-+ v(xvco.xbank.gate0) v(xvco.xbank.xb0u0.na) v(xvco.xbank.xb0u0.nb)
-+ v(xvco.xbank.gate5) v(xvco.xbank.xb5u0.na) v(xvco.xbank.xb5u0.nb)
 foreach code 0 63
   alterparam code=$code
   reset
@@ -37,13 +35,7 @@ foreach code 0 63
   let div_op    = v(xvco.xdiv.front_p)
   let div_gn    = v(xvco.xdiv.gate_n)
   let div_on    = v(xvco.xdiv.front_n)
-  let bit0_gate = v(xvco.xbank.gate0)
-  let bit0_na   = v(xvco.xbank.xb0u0.na)
-  let bit0_nb   = v(xvco.xbank.xb0u0.nb)
-  let bit5_gate = v(xvco.xbank.gate5)
-  let bit5_na   = v(xvco.xbank.xb5u0.na)
-  let bit5_nb   = v(xvco.xbank.xb5u0.nb)
-  wrdata stress_{$code}.txt la lb tail lo_p lo_n buf_tail div_gp div_op div_gn div_on bit0_gate bit0_na bit0_nb bit5_gate bit5_na bit5_nb
+  wrdata stress_{$code}.txt la lb tail lo_p lo_n buf_tail div_gp div_op div_gn div_on
 end
 .endc
 .end

@@ -6,7 +6,7 @@
 .subckt bank la lb b0 b1 b2 b3 b4 b5 pd vdd vss
 
 * Fixed MIM, trimmed at integration
-.param cfix = 0.481p
+.param cfix = 0.397p
 
 * =============================================================================
 * Fixed capacitance
@@ -23,7 +23,7 @@ xfix_b  lb  la  cap_cmim  w={sqrt(cfix/3e-3)}  l={sqrt(cfix/3e-3)}  $ half of cf
 * Off switch nodes sit at 0.6 VDD. The MIM couples about 0.4 V of a 1.2 V tank
 * onto them, so at ff_cold they stay between 0.4 and 1.2 V, VGS stays negative
 * and the junctions stay reverse biased.
-xhead    nt0    pd    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ 2 mV drop at 37 uA
+xhead    nt0    pd    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ 29 mV drop at 22 uA at ss_cold
 xdiv_t1  nt0    nt1   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
 xdiv_t2  nt1    vmid  vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
 xdiv_b1  vmid   nb1   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
@@ -116,7 +116,7 @@ xb3u3   la  lb  gate3  bias3  vss  bank_unit
 xb3u4   la  lb  gate3  bias3  vss  bank_unit
 xb3u5   la  lb  gate3  bias3  vss  bank_unit
 xb3u6   la  lb  gate3  bias3  vss  bank_unit
-xb3u7   la  lb  gate3  bias3  vss  bank_unit
+xb3u7   la  lb  gate3  bias3  vss  bank_trim3
 
 * =============================================================================
 * Bit 4
@@ -137,7 +137,7 @@ xb4u11  la  lb  gate4  bias4  vss  bank_unit
 xb4u12  la  lb  gate4  bias4  vss  bank_unit
 xb4u13  la  lb  gate4  bias4  vss  bank_unit
 xb4u14  la  lb  gate4  bias4  vss  bank_unit
-xb4u15  la  lb  gate4  bias4  vss  bank_unit
+xb4u15  la  lb  gate4  bias4  vss  bank_trim4
 
 * =============================================================================
 * Bit 5
@@ -174,15 +174,7 @@ xb5u27  la  lb  gate5  bias5  vss  bank_unit
 xb5u28  la  lb  gate5  bias5  vss  bank_unit
 xb5u29  la  lb  gate5  bias5  vss  bank_unit
 xb5u30  la  lb  gate5  bias5  vss  bank_unit
-xb5u31  la  lb  gate5  bias5  vss  bank_unit
-
-* =============================================================================
-* Estimated wire loads
-* =============================================================================
-
-* Fixed MIM bottom plates, 5% of each half
-xwire_la  la  vss  cparasitic  c={0.05*cfix/2}
-xwire_lb  lb  vss  cparasitic  c={0.05*cfix/2}
+xb5u31  la  lb  gate5  bias5  vss  bank_trim5
 
 .ends bank
 
@@ -199,9 +191,36 @@ xsw     na  gate  nb    vss    sg13_lv_nmos  w=4u  l=0.13u  ng=1  $ bank Q 84 at
 xrb_a   na  bias  vss   rhigh  w=0.5u    l=100u        $ 320 kohm, about 1 uS of loss per off unit
 xrb_b   nb  bias  vss   rhigh  w=0.5u    l=100u        $ 320 kohm, about 1 uS of loss per off unit
 
-* Estimated wire loads
-* Bottom plate and switch wiring, 5% of the MIM
-xwire_a  na  vss  cparasitic  c=0.88f
-xwire_b  nb  vss  cparasitic  c=0.88f
-
 .ends bank_unit
+
+* =============================================================================
+* Trim units
+* =============================================================================
+
+* Same structure as bank_unit with the MIM side and switch width scaled. Each
+* step of code[5:3] also adds 0.1 mA of tail current, whose frequency pushing
+* adds about 0.14 LSB to the capacitor step there, so bits 3, 4 and 5 are short
+* by 0.14, 0.29 and 0.57 of a unit. The layout reads these sizes from this file.
+.subckt bank_trim3 la lb gate bias vss
+xmim_a  la  na    cap_cmim     w=3.125u  l=3.125u      $ 0.86 of the unit MIM area
+xmim_b  lb  nb    cap_cmim     w=3.125u  l=3.125u      $ 0.86 of the unit MIM area
+xsw     na  gate  nb    vss    sg13_lv_nmos  w=3.43u  l=0.13u  ng=1  $ 0.86 of the unit switch, same Q
+xrb_a   na  bias  vss   rhigh  w=0.5u    l=100u        $ same bias loss as the unit
+xrb_b   nb  bias  vss   rhigh  w=0.5u    l=100u        $ same bias loss as the unit
+.ends bank_trim3
+
+.subckt bank_trim4 la lb gate bias vss
+xmim_a  la  na    cap_cmim     w=2.85u   l=2.85u       $ 0.71 of the unit MIM area
+xmim_b  lb  nb    cap_cmim     w=2.85u   l=2.85u       $ 0.71 of the unit MIM area
+xsw     na  gate  nb    vss    sg13_lv_nmos  w=2.86u  l=0.13u  ng=1  $ 0.71 of the unit switch, same Q
+xrb_a   na  bias  vss   rhigh  w=0.5u    l=100u        $ same bias loss as the unit
+xrb_b   nb  bias  vss   rhigh  w=0.5u    l=100u        $ same bias loss as the unit
+.ends bank_trim4
+
+.subckt bank_trim5 la lb gate bias vss
+xmim_a  la  na    cap_cmim     w=2.21u   l=2.21u       $ 0.43 of the unit MIM area
+xmim_b  lb  nb    cap_cmim     w=2.21u   l=2.21u       $ 0.43 of the unit MIM area
+xsw     na  gate  nb    vss    sg13_lv_nmos  w=1.71u  l=0.13u  ng=1  $ 0.43 of the unit switch, same Q
+xrb_a   na  bias  vss   rhigh  w=0.5u    l=100u        $ same bias loss as the unit
+xrb_b   nb  bias  vss   rhigh  w=0.5u    l=100u        $ same bias loss as the unit
+.ends bank_trim5

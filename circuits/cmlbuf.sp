@@ -21,7 +21,7 @@ xin_n   outp  inn   tail   vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   $ 62 uA/um
 * The short switch sits above the mirror and takes the supply in power-down.
 * The long mirror device then sees only millivolts and adds no leakage.
 xsw     tail  pdb   ntail  vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8   $ 30 mV drop at 1 mA, ss_hot headroom
-xmir    ntail iref  vss    vss  sg13_lv_nmos  w=100u  l=0.25u  ng=20  $ 1.0 mA at 10 uA/um, same density as the reference diode
+xmir    ntail iref  vss    vss  sg13_lv_nmos  w=90u   l=1.5u   ng=20  $ 1.0 mA, twenty fingers of the tail's reference diode
 
 * Estimated wire loads
 xwire_op  outp  vss  cparasitic  c=2f

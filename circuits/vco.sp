@@ -10,7 +10,7 @@
 * Tank
 xcoil la_coil lb_coil vdd vss coil
 xpair la lb tail vss pair
-xtail iref pd b4 b5 tail vdd vss tail
+xtail iref pd b3 b4 b5 tail bias vdd vss tail
 xbank la lb b0 b1 b2 b3 b4 b5 pd vdd vss bank
 
 * Tap decoupling, 20 pF beside the center tap. The pair's common source
@@ -22,7 +22,7 @@ xdec2 vdd vss cap_cmim w=57.7u l=57.7u      $ as xdec0
 xdec3 vdd vss cap_cmim w=57.7u l=57.7u      $ as xdec0
 
 * Loads on the tank
-xbuf  la lb lo_p lo_n iref pd vdd vss cmlbuf
+xbuf  la lb lo_p lo_n bias pd vdd vss cmlbuf
 xdiv  la lb pd div4 vdd vss divider
 
 * -----------------------------------------------------------------------------

@@ -11,7 +11,8 @@ baftank design review record
 ===========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-and a second set of cases came from a later reading of the plan. Each row
+a second set of cases came from a later reading of the plan, and the first cut
+on transistors was reviewed before the pair, tail and bank were drawn (R3). Each row
 below is a failing case that held for the plan, its severity, the fix taken,
 and the test or run that covers it. A row that says "not covered yet" has its
 item in signoff/pending.
@@ -39,9 +40,10 @@ The table lists every finding.
      - A fixed tail current gives 1.21 to 1.28 V at ff_cold, code 0 and 0.48
        to 0.52 V at ss_hot, code 63, since R_p spreads 2.5 to 1.
      - Misses amplitude
-     - The tail steps with code[5:4] in 0.1 mA slices (2.0, 2.4, 2.6 and
-       2.8 mA).
-     - tuning.amplitude_vpk at codes 0 and 63 at every corner.
+     - The tail steps with the code in 0.1 mA slices, 2.0 to 2.7 mA on
+       code[5:3] since R3-3.
+     - tuning.amplitude_vpk at codes 0 and 63 and boundary.amplitude_vpk
+       beside the steps, at every corner.
    * - DR-3
      - With pd asserted the reference clock keeps 20 to 30 flip-flops
        switching, about 20 to 30 uA at ff_hot.
@@ -124,3 +126,48 @@ The table lists every finding.
      - The LO must swing at least 0.3 V peak differential at lo_p and lo_n
        into 100 fF per side, and lo_div_ratio is read at those ports.
      - tuning.lo_swing_vpk at codes 0 and 63 at every corner.
+   * - R3-1
+     - At ss_hot the tail's 2.9e-10 A/rtHz at 1 MHz, through a pushing of -6 MHz/mA, adds about -117.5 dBc/Hz, which the estimate left out, so the stretch row was printed as met.
+     - Stretch row wrongly met, binding margin overstated
+     - The bench measures df/dI_tail from a second steady run and adds K^2 S/(2 fm^2) and the pair's upconverted noise, each printed as a share with the mechanisms included and left out. The tail runs at gm/ID near 6 with L = 1.5 um, with no RC filter (see doc/failures.rst), for 115 to 126 pA/rtHz.
+     - phase_noise.pn_tail_pushing_dbc, pn_pair_flicker_dbc and the shares at every corner; phase_noise_stretch; tail_block.i_noise_1mhz_pa; test_isf.py (pushing term known answer, pushing sign in both orders, upconversion).
+   * - R3-2
+     - At ff_cold, code 0, the amplitude was 3.2% under 1.2 V, while the 1.25 um2 diode gave about 4.6% sigma of tail current.
+     - About one die in five misses the amplitude row
+     - A 6.75 um2 reference diode at gm/ID near 6, and the tail steps in 0.1 mA on code[5:3].
+     - tail_mismatch (6 samples at tt, sigma/mean 1.06% on the schematic tail); amplitude and boundary_amplitude at every corner.
+   * - R3-3
+     - Each 0.2 mA tail step pushes the frequency a further 1.2 MHz at ss_hot, and 2.8 MHz at tt, in the direction of the capacitor step.
+     - Calibration budget spent
+     - 0.1 mA steps on code[5:3], and bits 3, 4 and 5 each with a trim unit 0.14, 0.29 and 0.57 of a unit short.
+     - boundary.step_error_lsb (tail_step_error) at every corner, from steady runs at codes 7, 8, 15, 16, 31, 32, 47 and 48.
+   * - R3-4
+     - The tap was decoupled only by the bench's ideal 1 nF, while the tail node carries about 50 mV at twice the carrier.
+     - The tap is no AC ground on die
+     - 20 pF of cap_cmim between vdd and vss beside the tap, and every macro bench feeds vdd through 1 nH and 0.1 ohm of bond wire from a 100 nF board capacitor.
+     - circuits/vco.sp and benches/macro_drive.sp; every macro row.
+   * - R3-5
+     - The reference's 2 Mohm source resistance drove 0.66 uA into the power-down clamp uncounted, and the bench ran at code 32 only.
+     - pd_current judged on part of the current
+     - Every pin's current is summed, the reference's source and resistance are switched off in power-down, and the bench runs at code 63. A static scan at ff_hot gave 0.42 uA at code 0 rising with each bit set to 0.51 uA at code 63.
+     - pd_current at ff_hot, with i_pd_iref_ua and i_pd_logic_pins_ua printed.
+   * - R3-6
+     - Amplitude and stress were checked at codes 0 and 63 only, while the extremes lie beside the tail steps.
+     - Margin
+     - The boundary bench also prints amplitude, stress and the divider ratio beside each step.
+     - boundary_amplitude and boundary_stress at every corner.
+   * - R3-7
+     - The coil's series resistance was 6.13 ohm against 3.83 ohm, and the header gave only the 2.44 GHz inductance.
+     - Q pessimistic, the Q cap never acted
+     - A 2D filament solution of the strip cross-sections; both inductances in the header. The Q cap now acts at 27 C (factor 1.54).
+     - test_coil.py: round wire against the Bessel solution at 2 and 4 skin depths, strip DC limit, crowding factors, ngspice .ac against the header. A known-answer case for a strip at 2.44 GHz was not found, and stays listed in signoff/pending.
+   * - R3-8
+     - Each segment folded its mutuals for the differential current, so the common mode saw 1.02 nH instead of 0.23 nH.
+     - Margin
+     - Self inductances with 425 K couplings, checked positive definite.
+     - test_coil.py: matrix positive definite, couplings rebuild the folded inductances, ngspice common-mode inductance against the header within 1%.
+   * - R3-9
+     - The bank header's drop and the tuning bench's stress window were described wrongly.
+     - Stale comments
+     - Both comments corrected.
+     - circuits/bank.sp, benches/tuning.sp.

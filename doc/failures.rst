@@ -10,8 +10,9 @@ baftank design failures
 1. Failures
 ===========
 
-Each failure below was met in simulation while the first cut was built. The
-table gives the block, what failed, its cause and the fix.
+Each failure below was met in simulation or in the layout checks while the
+macro was built and then drawn. The table gives the block, what failed, its
+cause and the fix.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,79 @@ table gives the block, what failed, its cause and the fix.
        name. The buffer bench checks a sentinel value, the bank bench takes its
        figures from vectors without meas, and the divider bench counts div4
        edges before it measures.
+   * - coil
+     - The uncapped series resistance came out at 6.13 ohm, against 3.83 ohm from a filament solution of the cross-section.
+     - The skin term put the current in one skin depth under one face of a strip only 1.6 skin depths thick.
+     - A 2D filament solution of the strip cross-sections gives each segment's AC factor. The uncapped resistance is 3.90 ohm and the Q cap of 10 now acts at 27 C.
+   * - coil
+     - The common-mode inductance from the tap was 1.02 nH, against 0.232 nH.
+     - Each segment folded its mutuals in for the differential current only.
+     - Each inductor holds its self inductance, and K elements couple the segments.
+   * - coil tests
+     - The generator's tests took 340 s and 30 CPU-minutes.
+     - numpy's BLAS started a thread for every core.
+     - One BLAS thread, set before numpy is loaded.
+   * - phase_noise bench
+     - At tt the estimate was -109.9 dBc/Hz, not the -120.5 dBc/Hz reported for the first cut.
+     - The tail's current noise at 1 MHz (306 pA/rtHz) moves the frequency through a pushing of -14.1 MHz/mA, a 1/f3 term of -110.3 dBc/Hz that the bench left out.
+     - The bench measures the pushing from a second steady run with 0.2 mA more tail current and adds the term, and the tail was redesigned for lower noise.
+   * - tail
+     - An RC filter between the reference diode and the slice gates could not reach 60 pA/rtHz and settle within 30 ns.
+     - The filter resistor's own noise, sqrt(4kT/R)/(2 pi f C) times the slices' 28 mS, needs about 9 Mohm with 1.6 pF, which 50 uA can't charge in time. The slices' gate leakage through megohms also moved the tail by up to 5% at ff_hot.
+     - No filter. The mirror runs at gm/ID near 6 with L = 1.5 um, so the diode's noise and mismatch are lower at their source.
+   * - tail
+     - The larger mirror settled in 46 ns at ss_hot and overshot by 1.6 times at ff_cold.
+     - The release boost was a bare PMOS current source, whose current changed by 2 times over the corners.
+     - The boost current is mirrored from a fast copy of the reference, into which the reference is steered during the one-shot.
+   * - tail
+     - With L = 2 um and the steered boost the tail settled in 44 ns at ss_hot.
+     - 8.6 pF of slice gates, and too little headroom for the PMOS mirror at 1.08 V.
+     - L = 1.5 um (4.8 pF), and the PMOS mirror at L = 0.35 um with wider switches.
+   * - tail
+     - During the boost the slices sat about 15% under their final current, so 90% was reached only after the boost, 27 ns at ss_hot.
+     - Eight diode units shared the boost current at exactly the final density, and the mirror ran short at the slow corner.
+     - Seven units take 0.375 mA, 7% above the final density. The tail settles in 7 to 12 ns on the schematic.
+   * - tail
+     - The drawn tail overshot by 1.46 times at the end of the boost.
+     - When the switch above the PMOS mirror opened, its source node's charge ran into the slice gates, because a 0.5 um pull-up turned the mirror off slowly.
+     - A 4 um pull-up and a 2 um clamp on the fast copy. The overshoot is 1.21 to 1.26 on the extracted tail.
+   * - tail
+     - The drawn tail first settled in 45 ns at ss_hot.
+     - Metal3 tracks ran the whole row width and loaded the boost nets with about 90 fF each.
+     - Tracks end at their last stub, and the boost above.
+   * - tail_block bench
+     - The noise figure read 1.4e-10 A/rtHz too high.
+     - The 1 ohm sense resistor made its own noise.
+     - A noiseless current-controlled source senses the tail.
+   * - boundary bench
+     - The step at each tail step was 0.34 to 0.45 LSB too large at tt, and 0.13 to 0.16 at ss_hot.
+     - The 0.2 mA tail steps on code[5:4] push the frequency by a further 2.8 MHz at tt, and the pushing changes by over 2 times across the corners, so no fixed trim of bits 4 and 5 holds 0.1 LSB.
+     - 0.1 mA tail steps on code[5:3], and bits 3, 4 and 5 each with a trim unit 0.14, 0.29 and 0.57 of a unit short.
+   * - bank layout
+     - The GDS referred to PCell cells that it did not hold.
+     - Only the top cell was written.
+     - The top cell's dependencies are added to the library.
+   * - bank layout
+     - The bent bias resistors extracted as L = 105.4 um against 100 um.
+     - The extractor counts each bend as 1.18 um.
+     - Runs of 7.25 um between the bends.
+   * - bank layout
+     - The header PMOS reached vdd only through its well.
+     - No metal joined the two NWell taps.
+     - A Metal1 link.
+   * - bank_block bench
+     - No figure came from the extracted bank.
+     - The probe names were built at run time, and only names written out reach the extracted netlist.
+     - The probes are written out by name.
+   * - tuning bench
+     - The macro benches failed on the extracted bank.
+     - They probed a bank unit's switch nodes through the macro, and the extracted netlist names them differently.
+     - The bank's switches are judged by bank_block at 1.2 V peak, and the macro benches probe only nets that both netlists share.
+   * - macro benches
+     - A 100 ns transient took 10 CPU-minutes on the extracted core, eight times the schematic.
+     - Magic couples the switch nodes to the bias lines and to 134 floating poly pieces in the resistor bends, which fills the matrix.
+     - The capacitance to the bank's static nets is folded onto vss with every value kept (baftank/reduce.py). A 20 ns transient fell from 97 to 28 CPU-seconds.
+   * - pair configuration
+     - The pair's first negative-conductance limit was missed on the schematic.
+     - It was derived from the code-63 tank at 2.15 GHz, while the bench reads at 2.44 GHz.
+     - The limit is 2.5 times the tank's loss at 2.44 GHz at ss_hot.

@@ -1,0 +1,129 @@
+# =============================================================================
+# reduce.py
+# Quiet-net capacitance folding of an extracted block netlist
+# =============================================================================
+#
+# Magic's netlist of the bank couples every switch node and tank line to the
+# static control and bias lines, and to the poly pieces in the bends of the
+# bias resistors, which it leaves as floating nets. Those nets carry no RF
+# swing in operation (the bend pieces sit inside a 320 kohm resistor), so the
+# quiet end of each such capacitor is moved to vss. Every capacitor keeps its
+# value and every device is kept as it is, so the netlist still matches its
+# schematic and holds all of Magic's capacitance, while the matrix loses the
+# dense coupling that made a macro transient four times slower.
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "rsil", "cap_cmim")
+
+
+class ReduceError(Exception):
+    """The netlist is missing, garbled or has no such subcircuit."""
+
+
+def parse_value(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise ReduceError(f"unreadable capacitance {text!r}")
+
+
+def read_subckt(path, name):
+    """Header, device lines and capacitors (a, b, farads) of one subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReduceError(f"{path}: no such netlist")
+    lines = path.read_text().splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if start is None:
+        raise ReduceError(f"{path}: no subcircuit {name}")
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise ReduceError(f"{path}: subcircuit {name} has no .ends")
+    header, devices, capacitors = lines[start], [], []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "Cc" and len(words) >= 4:
+            capacitors.append((words[1], words[2], parse_value(words[3])))
+        elif words[0][0] in "Xx":
+            devices.append(line)
+        elif words[0][0] in "Rr" and len(words) >= 4 and words[2] in ("0", "vss") and parse_value(words[3]) >= 1e12:
+            devices.append(line)
+            continue
+        else:
+            raise ReduceError(f"{path}: unexpected line {line!r}")
+    return header, devices, capacitors, lines[end]
+
+
+def device_nodes(line):
+    words = line.split()
+    if words[0][0] in "Rr":
+        return words[1:3]
+    for index, word in enumerate(words[1:], start=1):
+        if word in MODELS:
+            return words[1:index]
+    raise ReduceError(f"no known model in {line!r}")
+
+
+def fold(capacitors, quiet, ground):
+    """Move the quiet end of each capacitor to ground; returns merged (a, b) -> value."""
+    merged = defaultdict(float)
+    for a, b, value in capacitors:
+        if value <= 0:
+            raise ReduceError(f"capacitor {a} {b} is not positive")
+        if quiet(a) and quiet(b):
+            if ground not in (a, b):
+                b = ground
+        elif quiet(a):
+            a = ground
+        elif quiet(b):
+            b = ground
+        if a != b:
+            merged[tuple(sorted((a, b)))] += value
+    return merged
+
+
+def reduce(path, name, quiet_pattern, ground="vss"):
+    header, devices, capacitors, ends = read_subckt(path, name)
+    pattern = re.compile(quiet_pattern)
+    for line in devices:
+        nodes = device_nodes(line)
+        if "cap_cmim" in line.split():
+            loud = [node for node in nodes if pattern.fullmatch(node) and node != ground]
+            if loud:
+                raise ReduceError(f"{', '.join(loud)} drives a MIM, so it can't be taken as quiet")
+    merged = fold(capacitors, lambda node: bool(pattern.fullmatch(node)), ground)
+    lines = [header] + devices
+    for index, ((a, b), value) in enumerate(sorted(merged.items())):
+        lines.append(f"Cr{index} {a} {b} {value:.6e}")
+    lines.append(ends)
+    return lines, sum(value for _, _, value in capacitors), sum(merged.values())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fold capacitance to quiet nets onto ground in one extracted subcircuit")
+    parser.add_argument("netlist")
+    parser.add_argument("cell")
+    parser.add_argument("--quiet", required=True, help="regular expression of nets at AC ground")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        lines, before, after = reduce(args.netlist, args.cell, args.quiet)
+    except ReduceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(
+        f"* Generated by baftank/reduce.py from {args.netlist}; do not edit.\n" + "\n".join(lines) + "\n")
+    print(f"{args.cell}: {before * 1e15:.1f} fF extracted, {after * 1e15:.1f} fF after folding")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

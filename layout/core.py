@@ -1,0 +1,324 @@
+# =============================================================================
+# core.py
+# Drawn core blocks of the VCO on SG13G2
+# =============================================================================
+
+import hashlib
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT    = Path(__file__).resolve().parent.parent
+OUT     = ROOT / "build" / "layout"
+SCRATCH = ROOT / "build" / "layout_work"
+
+# =============================================================================
+# Layers and rules
+# =============================================================================
+
+LAYER = {
+    "activ":     (1, 0),
+    "gatpoly":   (5, 0),
+    "cont":      (6, 0),
+    "nsd":       (7, 0),
+    "metal1":    (8, 0),
+    "psd":       (14, 0),
+    "via1":      (19, 0),
+    "metal2":    (10, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "mim":       (36, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
+    "topvia2":   (133, 0),
+    "topmetal2": (134, 0),
+    "nwell":     (31, 0),
+    "substrate": (40, 0),
+    "boundary":  (189, 4),
+}
+
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+VIAS   = ["via1", "via2", "via3", "via4"]
+
+# Via arrays of three by three or more need the wider pitch (V1.b1, Vn.b1),
+# so every array is drawn at it.
+VIA_SIZE     = 0.19
+VIA_SPACE    = 0.29
+VIA_ENCLOSE  = 0.05
+CONT_SIZE    = 0.16
+CONT_SPACE   = 0.20
+CONT_ACTIV   = 0.07
+PSD_ENCLOSE  = 0.03
+GRID         = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    layer_number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer_number, datatype=datatype))
+
+
+# =============================================================================
+# Shared helpers
+# =============================================================================
+
+def cut_array(cell, layer, x0, y0, x1, y1, size, space, margin):
+    """Fill a box with square cuts, centred, keeping margin from its edges."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    left = (x0 + x1 - columns * pitch + space) / 2
+    bottom = (y0 + y1 - rows * pitch + space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom="metal1", top="metal3"):
+    """Metal on every level from bottom to top over the box, with via arrays between."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for level in range(first, last + 1):
+        rect(cell, METALS[level], x0, y0, x1, y1)
+    for level in range(first, last):
+        cut_array(cell, VIAS[level], x0, y0, x1, y1, VIA_SIZE, VIA_SPACE, VIA_ENCLOSE)
+
+
+def pin(cell, layer, name, x0, y0, x1, y1):
+    """Metal shape with its pin shape and net label, for a port of the top cell."""
+    layer_number, _ = LAYER[layer]
+    rect(cell, layer, x0, y0, x1, y1)
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer_number, datatype=2))
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2),
+                         layer=layer_number, texttype=25))
+
+
+def tie_row(cell, x0, y0, x1, y1, inset=0.0):
+    """Substrate tie (p+ active, contacts and Metal1) filling the box.
+
+    Contacts keep inset from the row's ends, where another row may abut.
+    """
+    rect(cell, "activ", x0, y0, x1, y1)
+    rect(cell, "psd", x0 - PSD_ENCLOSE, y0 - PSD_ENCLOSE, x1 + PSD_ENCLOSE, y1 + PSD_ENCLOSE)
+    rect(cell, "substrate", x0, y0, x1, y1)
+    rect(cell, "metal1", x0, y0, x1, y1)
+    if x1 - x0 > y1 - y0:
+        cut_array(cell, "cont", x0 + inset, y0, x1 - inset, y1, CONT_SIZE, CONT_SPACE, CONT_ACTIV)
+    else:
+        cut_array(cell, "cont", x0, y0 + inset, x1, y1 - inset, CONT_SIZE, CONT_SPACE, CONT_ACTIV)
+
+
+def tie_ring(cell, x0, y0, x1, y1, width=0.6):
+    """Closed substrate tie ring whose inner edge is the box."""
+    tie_row(cell, x0 - width, y0 - width, x1 + width, y0)
+    tie_row(cell, x0 - width, y1, x1 + width, y1 + width)
+    tie_row(cell, x0 - width, y0, x0, y1, inset=0.2)
+    tie_row(cell, x1, y0, x1 + width, y1, inset=0.2)
+
+
+PCELL_SCRIPT = """
+import sys, json
+sys.path[:0] = sys.argv[1:3]
+import pya
+import sg13g2_pycell_lib
+layout = pya.Layout()
+device = layout.create_cell(sys.argv[4], "SG13_dev", json.loads(sys.argv[5]))
+if device is None:
+    sys.exit("no PCell " + sys.argv[4])
+layout.write(sys.argv[3])
+"""
+
+
+def pcell(name, **params):
+    """Make one device with the kit's KLayout PCell and return it as a gdstk cell.
+
+    Each device runs in its own KLayout process, because the kit's PCells are
+    made one at a time.
+    """
+    text = json.dumps(params, sort_keys=True)
+    key = hashlib.sha1((name + text).encode()).hexdigest()[:10]
+    path = SCRATCH / "pcells" / f"{name}_{key}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    subprocess.run([python, "-c", PCELL_SCRIPT, str(library),
+                    str(library / "pycell4klayout-api/source/python"),
+                    str(path), name, text], check=True)
+    # KLayout's context cell holds the PCell's parameters and is left out.
+    cells = [cell for cell in gdstk.read_gds(str(path)).cells
+             if not cell.name.startswith("$$$")]
+    device = cells[-1].flatten()
+    device.name = f"{name}_{key}"
+    return device
+
+
+def place(parent, device, x, y, rotation=0.0, x_reflection=False):
+    """Place a device cell at (x, y) in the parent."""
+    parent.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=rotation,
+                               x_reflection=x_reflection))
+
+
+# =============================================================================
+# Pair
+# =============================================================================
+
+# Fingers left to right. A is xm1 (drain la, gate lb), B is xm2 (drain lb,
+# gate la), D a dummy tied to tail. Each two-finger unit shares its drain, and
+# the units run ABBA three times, so both devices have their centroid in the
+# middle of the row.
+PAIR_FINGERS = "D" + "AABBBBAA" * 3 + "D"
+PAIR_DRAIN   = {"A": "la", "B": "lb"}
+
+FINGER_W   = 8.0
+FINGER_L   = 0.13
+SD_INNER   = 0.40
+SD_OUTER   = 0.34
+STRAP_M1   = 0.26
+ENDCAP     = 0.18
+BAR_GAP    = 0.27
+BAR_H      = 0.36
+BAND_GAP   = 0.40
+DRAIN_BAND = 2.2
+RING_GAP   = 0.8
+
+
+def diffusion_nets(fingers):
+    """Net of each source or drain region, left to right."""
+    nets = ["tail"]
+    for left, right, index in zip(fingers, fingers[1:], range(len(fingers))):
+        same_unit = left == right and left != "D" and fingers[:index + 1].count(left) % 2 == 1
+        nets.append(PAIR_DRAIN[left] if same_unit else "tail")
+    nets.append("tail")
+    return nets
+
+
+def draw_pair(library):
+    cell = library.new_cell("pair")
+    fingers = PAIR_FINGERS
+    nets = diffusion_nets(fingers)
+    top = FINGER_W
+
+    # Regions and gates along x
+    regions, gates = [], []
+    x = 0.0
+    for index, net in enumerate(nets):
+        width = SD_OUTER if index in (0, len(nets) - 1) else SD_INNER
+        regions.append((x, x + width, net))
+        x += width
+        if index < len(fingers):
+            gates.append((x, x + FINGER_L, fingers[index]))
+            x += FINGER_L
+    right = x
+
+    rect(cell, "activ", 0, 0, right, top)
+
+    # Source and drain straps
+    for index, (x0, x1, net) in enumerate(regions):
+        middle = (x0 + x1) / 2
+        if index == 0:
+            middle = x1 - 0.11 - CONT_SIZE / 2
+        if index == len(regions) - 1:
+            middle = x0 + 0.11 + CONT_SIZE / 2
+        cut_array(cell, "cont", middle - CONT_SIZE / 2, 0, middle + CONT_SIZE / 2, top,
+                  CONT_SIZE, 0.18, CONT_ACTIV)
+        bottom = -1.75 if index in (0, len(regions) - 1) else 0
+        rect(cell, "metal1", middle - STRAP_M1 / 2, bottom, middle + STRAP_M1 / 2, top)
+        regions[index] = (middle, net)
+
+    # Gates: B up to the la bar, A down to the lb bar, dummies down to tail
+    bar_low = (-ENDCAP - BAR_GAP - BAR_H, -ENDCAP - BAR_GAP)
+    bar_high = (top + ENDCAP + BAR_GAP, top + ENDCAP + BAR_GAP + BAR_H)
+    for x0, x1, kind in gates:
+        if kind == "A":
+            rect(cell, "gatpoly", x0, bar_low[1], x1, top + ENDCAP)
+        elif kind == "B":
+            rect(cell, "gatpoly", x0, -ENDCAP, x1, bar_high[0])
+        else:
+            pad = (-1.75, -1.39)
+            rect(cell, "gatpoly", x0, pad[1], x1, top + ENDCAP)
+            middle = (x0 + x1) / 2
+            rect(cell, "gatpoly", middle - 0.18, pad[0], middle + 0.18, pad[1])
+            cut_array(cell, "cont", middle - 0.18, pad[0], middle + 0.18, pad[1],
+                      CONT_SIZE, 0.18, 0.1)
+            strap = regions[0][0] if x0 < right / 2 else regions[-1][0]
+            rect(cell, "metal1", min(strap, middle - 0.18), pad[0], max(strap, middle + 0.18), pad[1])
+
+    for kind, (y0, y1) in (("A", bar_low), ("B", bar_high)):
+        xs = [(x0, x1) for x0, x1, gate in gates if gate == kind]
+        x0, x1 = xs[0][0], xs[-1][1]
+        rect(cell, "gatpoly", x0, y0, x1, y1)
+        cut_array(cell, "cont", x0, y0, x1, y1, CONT_SIZE, CONT_SPACE, 0.1)
+        rect(cell, "metal1", x0, y0, x1, y1)
+        cut_array(cell, "via1", x0, y0, x1, y1, VIA_SIZE, VIA_SPACE, 0.06)
+
+    # Drain bands take in their gate bar, tail band in between
+    bands = {
+        "lb":   (bar_low[0], DRAIN_BAND),
+        "tail": (DRAIN_BAND + BAND_GAP, top - DRAIN_BAND - BAND_GAP),
+        "la":   (top - DRAIN_BAND, bar_high[1]),
+    }
+    for middle, net in regions:
+        y0, y1 = bands[net]
+        cut_array(cell, "via1", middle - STRAP_M1 / 2, max(y0, 0), middle + STRAP_M1 / 2, min(y1, top),
+                  VIA_SIZE, 0.22, 0.06)
+
+    # Substrate ring
+    ring = (-RING_GAP, -1.75 - RING_GAP, right + RING_GAP, bar_high[1] + RING_GAP)
+    tie_ring(cell, *ring)
+
+    # Tank and tail straps on Metal2 and Metal3
+    for net, (y0, y1) in bands.items():
+        x0, x1 = (0, right) if net != "tail" else (ring[0] - 1.6, ring[2] + 1.6)
+        via_stack(cell, x0, y0, x1, y1, "metal2", "metal3")
+        if net == "tail":
+            pin(cell, "metal3", net, ring[2] + 0.7, y0, x1, y1)
+        else:
+            pin(cell, "metal3", net, 0, y0, right, y1)
+    pin(cell, "metal1", "vss", ring[0] - 0.6, ring[1] - 0.6, ring[2] + 0.6, ring[1])
+
+    return cell
+
+
+# =============================================================================
+# Output
+# =============================================================================
+
+def draw_bank(library):
+    # bank.py imports this module, so it is loaded only when drawn
+    from bank import draw_bank as draw
+    return draw(library)
+
+
+def draw_tail(library):
+    # tail.py imports this module, so it is loaded only when drawn
+    from tail import draw_tail as draw
+    return draw(library)
+
+
+BLOCKS = {"pair": draw_pair, "bank": draw_bank, "tail": draw_tail}
+
+
+def main(names):
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name in names or BLOCKS:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        BLOCKS[name](library)
+        library.write_gds(str(OUT / f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
