@@ -10,32 +10,37 @@ CORNER ?= tt
 include Makefile.coil
 include Makefile.layout
 
-.PHONY: build test startup sim signoff reltol crossings
+.PHONY: deps build test startup sim signoff reltol crossings
 
 # =============================================================================
 # Build and tests
 # =============================================================================
 
+# Python packages the generators, tests and layout script import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages -r requirements.txt
+
 # The coil netlist and the sizing tables are regenerated and must equal the
 # committed ones. The core's GDS is drawn into build/layout.
-build: layout extract
+build: deps layout extract
 	mkdir -p build
 	$(PYTHON) -m baftank.coil tests/cases/coil_octagon.toml -o build/coil.sp
 	cmp build/coil.sp circuits/coil.sp
 	$(MAKE) -B -f sizing/Makefile.sizing tables
 	git diff --exit-code --stat sizing/tables
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q
 
 # =============================================================================
 # Benches
 # =============================================================================
 
-startup:
+startup: deps layout extract
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-sim:
+sim: deps layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff:
@@ -47,7 +52,7 @@ signoff:
 
 # Wake-up with reltol tightened tenfold, to show that it does not rest on
 # solver error.
-reltol:
+reltol: deps layout extract
 	mkdir -p build
 	sed 's/reltol=1e-4/reltol=1e-5/' $(CONFIG) > build/reltol.toml
 	signoff sim build/reltol.toml startup --corner $(CORNER) --out build/signoff/reltol

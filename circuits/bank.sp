@@ -6,7 +6,7 @@
 .subckt bank la lb b0 b1 b2 b3 b4 b5 pd vdd vss
 
 * Fixed MIM, trimmed at integration
-.param cfix = 0.397p
+.param cfix = 0.380p
 
 * =============================================================================
 * Fixed capacitance

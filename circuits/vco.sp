@@ -40,6 +40,12 @@ cfeedab la      lb    4f
 cwirea  la      vss   8f
 cwireb  lb      vss   8f
 
+* Tail capacitor, 10 pF from the pair's common source to vss. It holds the
+* tail node still at twice the carrier, which cuts the frequency pushing
+* df/dI_tail from -37 to -7 MHz/mA at tt, and with it the upconverted tail noise.
+xtcap0 tail vss cap_cmim w=57.7u l=57.7u    $ 5 pF, half of the tail capacitor
+xtcap1 tail vss cap_cmim w=57.7u l=57.7u    $ as xtcap0
+
 * Tail node and mirror gate
 cwtail  tail    vss   10f
 cwiref  iref    vss   15f

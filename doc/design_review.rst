@@ -129,7 +129,7 @@ The table lists every finding.
    * - R3-1
      - At ss_hot the tail's 2.9e-10 A/rtHz at 1 MHz, through a pushing of -6 MHz/mA, adds about -117.5 dBc/Hz, which the estimate left out, so the stretch row was printed as met.
      - Stretch row wrongly met, binding margin overstated
-     - The bench measures df/dI_tail from a second steady run and adds K^2 S/(2 fm^2) and the pair's upconverted noise, each printed as a share with the mechanisms included and left out. The tail runs at gm/ID near 6 with L = 1.5 um, with no RC filter (see doc/failures.rst), for 115 to 126 pA/rtHz.
+     - The bench measures df/dI_tail from a second steady run and adds K^2 S/(2 fm^2) and the pair's upconverted noise, each printed as a share with the mechanisms included and left out. The tail runs at gm/ID near 6 with L = 1.5 um, with no RC filter (see doc/failures.rst), for 110 to 126 pA/rtHz, and a 10 pF tail capacitor cuts the pushing to -5.8 to -10.9 MHz/mA.
      - phase_noise.pn_tail_pushing_dbc, pn_pair_flicker_dbc and the shares at every corner; phase_noise_stretch; tail_block.i_noise_1mhz_pa; test_isf.py (pushing term known answer, pushing sign in both orders, upconversion).
    * - R3-2
      - At ff_cold, code 0, the amplitude was 3.2% under 1.2 V, while the 1.25 um2 diode gave about 4.6% sigma of tail current.

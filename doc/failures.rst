@@ -187,3 +187,19 @@ cause and the fix.
      - The pair's first negative-conductance limit was missed on the schematic.
      - It was derived from the code-63 tank at 2.15 GHz, while the bench reads at 2.44 GHz.
      - The limit is 2.5 times the tank's loss at 2.44 GHz at ss_hot.
+   * - cmlbuf
+     - With the new tail the buffer's input devices saw 1.66 to 1.87 V from gate to source, and its tail node fell to 0.15 V.
+     - The buffer's 0.25 um mirror shared the reference node, whose voltage the 1.5 um diode had raised, so the buffer drew several times its 1 mA.
+     - The tail exports its reference node (ref), and the buffer's mirror is twenty fingers of the same 4.5 by 1.5 um device. The worst device voltage is 1.33 V at ff_cold.
+   * - cmlbuf_block bench
+     - The buffer read 0.49 mA at ss_hot.
+     - The bench measured from 5 ns, while the larger mirror gate takes about 15 ns to charge from 50 uA.
+     - The bench measures from 37 to 40 ns.
+   * - macro
+     - The phase-noise estimate stayed at -109.7 dBc/Hz at tt with the quieter tail (94% from the tail's 1/f3 term).
+     - The frequency pushing had grown to -36.9 MHz/mA, from the tail node's swing at twice the carrier.
+     - A 10 pF tail capacitor from the pair's common source to vss cuts the pushing to -5.8 to -10.9 MHz/mA. The estimate is -118.4 to -122.0 dBc/Hz at the corners run.
+   * - macro
+     - The tail capacitor lowered the frequency at a given code by about 4 LSB at tt.
+     - The pair's capacitance depends on its source's swing.
+     - The fixed MIM was trimmed again, from 0.397 to 0.380 pF differential.
