@@ -46,6 +46,12 @@ cwireb  lb      vss   8f
 xtcap0 tail vss cap_cmim w=57.7u l=57.7u    $ 5 pF, half of the tail capacitor
 xtcap1 tail vss cap_cmim w=57.7u l=57.7u    $ as xtcap0
 
+* Tail pull-up in power-down. Without it the tail capacitor charges through
+* the pair's subthreshold current for microseconds, several uA at ff_hot.
+xpdn  pdb  pd   vss vss sg13_lv_nmos w=0.5u l=0.13u     $ static, least leakage
+xpdp  pdb  pd   vdd vdd sg13_lv_pmos w=1u   l=0.13u     $ static, twice xpdn
+xtpu  tail pdb  vdd vdd sg13_lv_pmos w=2u   l=0.13u     $ lifts 10 pF to vdd within a few ns
+
 * Tail node and mirror gate
 cwtail  tail    vss   10f
 cwiref  iref    vss   15f

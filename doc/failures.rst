@@ -203,3 +203,8 @@ cause and the fix.
      - The tail capacitor lowered the frequency at a given code by about 4 LSB at tt.
      - The pair's capacitance depends on its source's swing.
      - The fixed MIM was trimmed again, from 0.397 to 0.380 pF differential.
+   * - macro
+     - Power-down current read 3.85 uA at ff_hot against 2 uA.
+     - The 10 pF tail capacitor was still charging through the pair's
+       subthreshold current in the window 80 to 120 ns after pd.
+     - A PMOS pulls the tail node to vdd in power-down. The figure is 1.02 uA.

@@ -28,11 +28,106 @@ specification that is not built or not met is listed in
 
 ## 1. Results
 
-The figures of the sign-off run made by .ci/run on a fresh clone of this commit are entered here once that run has finished.
+Unless a row says otherwise, every figure below comes from the sign-off run
+`signoff run signoff/baftank.toml` made by .ci/run on a fresh clone of commit
+b63157a, at the five corners of the locked limits, with the pair, tail and bank
+simulated from their extracted layouts (the bank with its static-net
+capacitance folded onto vss) and the buffer, divider and coil from their
+netlists. That run also found the power-down current at 3.85 uA, because the
+10 pF tail capacitor was still charging through the pair in the window. The
+commit that brings this text adds a PMOS that pulls the tail node to vdd in
+power-down. The pd_current row and the figures marked (with the pull-up) come from
+`signoff sim signoff/baftank.toml pd_current --corner ff_hot` and `signoff sim
+signoff/baftank.toml startup --corner ss_hot` on that tree; the start-up now
+begins from a tail node at vdd, which costs about 1 ns at ss_hot. The other
+benches were not rerun on that tree. The worst corner is named. The limits are
+the specification's, except where the row is marked as the project's own.
+
+| Row | Limit | Value | Worst corner | Netlists |
+|---|---|---|---|---|
+| function_tt, LO over div4 at code 32 | 3.99 to 4.01 | 4.000 | tt | extracted core |
+| function, LO over div4 at codes 0 and 63 | 3.99 to 4.01 | 4.000 to 4.0002 | all | extracted core |
+| wakeup | at most 100 ns | 30.4 ns (with the pull-up; 29.4 ns in the CI run) | ss_hot | extracted core |
+| tuning_low, f at code 63 | at most 2.36 GHz | 2.305 GHz | ff_cold | extracted core |
+| tuning_high, f at code 0 | at least 2.52 GHz | 2.559 GHz | ss_hot | extracted core |
+| amplitude at codes 0 and 63 | 0.5 to 1.2 V peak | 0.766 to 1.041 V | ss_hot, ff_cold | extracted core |
+| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.4 dBc/Hz | ff_cold | extracted core |
+| pd_current, every pin, code 63 | at most 2 uA | 1.02 uA (with the pull-up) | ff_hot | extracted core, logic not included |
+| active_current at code 32 | at most 5.6 mA | 3.79 mA | tt | extracted core |
+| divider_start | at most 200 ns | 30.5 ns (with the pull-up; 29.5 ns in the CI run) | ss_hot | extracted core |
+| bias_loop_stability | at least 60 deg | 79.8 deg | ss_cold | schematic |
+| calibrated_freq, with mismatch | at most 6 MHz | not built | | model |
+| model_agreement | at most 1% | not built | | model |
+| logic rows | | not built | | |
+| phase_noise_stretch | at most -115 dBc/Hz | -118.4 dBc/Hz (stretch, met) | ff_cold | extracted core |
+| wakeup_stretch | at most 30 ns | 30.4 ns (stretch, missed by 0.4 ns, with the pull-up; 29.4 ns met in the CI run) | ss_hot | extracted core |
+| lo_swing (own), codes 0 and 63 | at least 0.3 V peak | 0.487 V | ff_hot | extracted core |
+| device_stress (own), codes 0 and 63 | at most 1.45 V | 1.334 V | ss_cold | extracted core |
+| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.787 to 1.073 V | ss_hot, ss_cold | extracted core |
+| boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.338 V | ss_cold | extracted core |
+| tail_step_error (own) | at most 0.1 LSB | 0.43 LSB (missed, listed) | ss_cold | extracted core |
+| tie_distance (own), LU.b | at most 20 um | 6.01 um | | drawn GDS |
+| wide_space (own), margin | at least 0 um | 0.16 um | | drawn GDS |
+| bank_q (own), every bit on | at least 40 | 55.2 | ss_hot | extracted bank |
+| bank_stress (own) | at most 1.45 V | 1.334 V | ff_hot | extracted bank |
+| buffer_swing (own), 2.8 GHz | at least 0.3 V peak | 0.411 V | ff_hot | schematic buffer |
+| divider_ratio (own), 2.8 GHz | 3.99 to 4.01 | 4.000 | all | schematic divider |
+| tail_settle (own) | at most 30 ns | 16.8 ns | ss_hot | extracted tail |
+| tail_mismatch (own), 6 samples, sigma/mean | at most 2% | 0.77% | tt | extracted tail |
+| tail_top_mismatch (own), 6 samples | at most 3.0 mA | 2.763 mA | ff_cold | extracted tail |
+| tail_bottom_mismatch (own), 6 samples | at least 1.85 mA | 2.507 mA | ss_hot | extracted tail |
+| bank_step_mismatch (own), 6 samples | at least 0.5 LSB | 0.828 LSB | tt | extracted bank |
+| divider_mismatch (own), 6 samples | 3.99 to 4.01 | 5.0 in one sample (missed, listed) | ss_cold | schematic divider |
+| buffer_mismatch (own), 6 samples | at least 0.3 V peak | 0.417 V | ss_hot | schematic buffer |
+
+The table below gives the main figures at each corner from the same run.
+
+| Corner | Wake-up (ns) | f code 0 (GHz) | f code 63 (GHz) | Amplitude at codes 0, 63 (V) | Phase noise (dBc/Hz) | Step error (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 21.3 | 2.624 | 2.225 | 0.921, 0.931 | -120.6 | 0.059 |
+| ss_hot | 29.4 | 2.559 | 2.145 | 0.812, 0.766 | -119.7 | 0.115 |
+| ss_cold | 24.7 | 2.563 | 2.154 | 1.019, 1.008 | -122.0 | 0.434 |
+| ff_hot | 18.9 | 2.691 | 2.302 | 0.812, 0.832 | -118.5 | 0.033 |
+| ff_cold | 15.8 | 2.692 | 2.305 | 0.996, 1.041 | -118.4 | 0.071 |
+
+The start-up bench logs the tank voltage where the decaying 50 uV seed turns
+into growth. With the boosted tail it falls to 0.02 to 3 uV before growth sets
+in, so `make reltol` was run at ss_hot, the slowest corner, on the tree before
+the tail capacitor was added: the wake-up was 25.887 ns at reltol 1e-5 against
+25.888 ns at 1e-4. The other corners were not rerun.
+
+The drawn blocks' own configurations passed whole in the same CI run:
+signoff/pair.toml, signoff/tail.toml and signoff/bank.toml each ended in SIGNOFF
+PASS with DRC and LVS passed. Both planted faults (tests/faults/) were caught:
+the bank's substrate ties drawn under every fourth slot row only fail
+tie_distance (22.2 um), and the buffer's load resistors typed 1.5 um long fail
+buffer_swing.
 
 ## 2. Phase noise
 
-The phase-noise estimate and its shares are entered with the results.
+The phase-noise figure is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The bench finds the code
+nearest 2.44 GHz itself, takes one steady-state transient there, and weights
+the .noise densities of the tank, of each pair device at 64 phases of the
+swing and of the tail at twice the carrier by the impulse sensitivity
+function. It adds two close-in terms: the tail's current noise at 1 MHz times
+the frequency pushing df/dI_tail, measured from a second steady run with
+0.2 mA more tail current, as K^2 S/(2 fm^2), and the pair's noise at 1 MHz
+weighted by the mean of its effective ISF. It leaves out supply and reference
+noise, AM-to-PM paths other than the pushing, and the buffer's and divider's
+noise beyond their load on the tank. The shares below come from the CI run of
+b63157a.
+
+| Term | tt, code 25 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
+|---|---|---|
+| Tank (coil, bank, loads) | -126.9, 24% | -129.3, 8% |
+| Pair, at the carrier | -132.4, 7% | -130.7, 6% |
+| Tail at twice the carrier | -125.7, 31% | -126.7, 15% |
+| Tail at 1 MHz through the pushing | -124.7, 39% | -119.9, 71% |
+| Pair at 1 MHz through the ISF's mean | -177.4, 0% | -169.4, 0% |
+| Total | -120.6 | -118.4 |
+| Pushing df/dI_tail | -6.8 MHz/mA | -10.9 MHz/mA |
+| Tail current noise at 1 MHz | 122 pA/rtHz | 131 pA/rtHz |
 
 ## 3. Layout
 
@@ -106,4 +201,9 @@ benches at the crossings recorded in doc/crossings.rst.
 
 ## 6. Run time
 
-The run time of .ci/run is entered with the results.
+The run of .ci/run on a fresh clone of commit b63157a, with an empty HOME on
+8 cores, took 2510 s of wall time, of which the spec check of
+signoff/baftank.toml took 2256 s. This is over the 30 minutes aimed at, and is
+listed in signoff/pending. The whole-macro benches dominate: on the extracted
+core a 100 ns transient takes about 3 CPU-minutes, and the boundary bench runs
+eight 60 ns transients at each corner.
