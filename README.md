@@ -91,10 +91,14 @@ The table below gives the main figures at each corner from the same run.
 | ff_cold | 15.8 | 2.692 | 2.305 | 0.996, 1.041 | -118.4 | 0.071 |
 
 The start-up bench logs the tank voltage where the decaying 50 uV seed turns
-into growth. With the boosted tail it falls to 0.02 to 3 uV before growth sets
-in, so `make reltol` was run at ss_hot, the slowest corner, on the tree before
-the tail capacitor was added: the wake-up was 25.887 ns at reltol 1e-5 against
-25.888 ns at 1e-4. The other corners were not rerun.
+into growth. With the boosted tail and the tail node pulled to vdd in
+power-down, the seed falls to 0.2 nV at ss_hot and 4 nV at tt before growth
+sets in, so the start rests on the simulator's small residuals there. `make
+reltol` was run at ss_hot, the slowest corner, with the pull-up: the wake-up was
+30.443 ns at reltol 1e-5 against 30.429 ns at 1e-4. Before the pull-up and the
+tail capacitor it was 25.887 against 25.888 ns. With the pull-up, `signoff sim`
+gave a wake-up of 21.6 ns at tt and 16.3 ns at ff_cold, and 3.79 mA of active
+current at tt. The other corners were not rerun.
 
 The drawn blocks' own configurations passed whole in the same CI run:
 signoff/pair.toml, signoff/tail.toml and signoff/bank.toml each ended in SIGNOFF
