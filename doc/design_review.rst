@@ -89,9 +89,10 @@ The table lists every finding.
      - The 50 uV seed decays to about 2 nV before the pair has gain.
      - Margin
      - The startup bench logs the tank voltage where growth takes over.
-     - startup.growth_vd_uv at every corner. `make reltol` at tt gave a
-       wake-up of 8.674 ns at reltol 1e-5 against 8.673 ns at 1e-4. The other
-       corners were not rerun.
+     - startup.growth_vd_uv at every corner. `make reltol` at ss_hot on the
+       drawn core with the power-down pull-up gave a wake-up of 30.443 ns at
+       reltol 1e-5 against 30.429 ns at 1e-4, with growth from 0.2 nV. The
+       other corners were not rerun.
    * - DR-10
      - The divider ran only at code 32, never at the highest frequency.
      - Margin
