@@ -9,8 +9,9 @@ CORNER ?= tt
 
 include Makefile.coil
 include Makefile.layout
+include Makefile.logic
 
-.PHONY: deps build test startup sim signoff reltol crossings
+.PHONY: deps build test startup sim signoff reltol crossings datasheet
 
 # =============================================================================
 # Build and tests
@@ -23,7 +24,7 @@ deps:
 
 # The coil netlist and the sizing tables are regenerated and must equal the
 # committed ones. The core's GDS is drawn into build/layout.
-build: deps layout extract
+build: deps layout extract logic
 	mkdir -p build
 	$(PYTHON) -m baftank.coil tests/cases/coil_octagon.toml -o build/coil.sp
 	cmp build/coil.sp circuits/coil.sp
@@ -72,3 +73,15 @@ crossings: layout
 	    --out build/signoff/crossings | tee build/crossings.log
 	signoff sim build/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 \
 	    --out build/signoff/crossings_low | tee build/crossings_low.log
+
+# =============================================================================
+# Datasheet
+# =============================================================================
+
+# Plots and results table of doc/datasheet.rst, from a finished sign-off run.
+# Every caption names the run, e.g. RUN_NAME='sign-off run of commit abc1234'.
+RUN ?= build/signoff/baftank
+
+datasheet: deps core-plot
+	@test -n "$(RUN_NAME)" || { echo "error: set RUN_NAME, e.g. RUN_NAME='sign-off run of commit abc1234'" >&2; exit 1; }
+	$(PYTHON) -m baftank.datasheet $(RUN) --name '$(RUN_NAME)' --out doc

@@ -195,3 +195,29 @@ def step_errors(frequencies, boundaries):
     if mean <= 0:
         raise MeasureError("the frequency does not fall with code")
     return {code: (inverse[code + 1] - inverse[code]) / mean - 1 for code in boundaries}
+
+
+# =============================================================================
+# Large-signal admittance
+# =============================================================================
+
+def fundamental_admittance(time, current, amplitude, frequency, cycles):
+    """Conductance and capacitance at the fundamental of a sine drive.
+
+    The drive is amplitude * sin(2 pi f t) and current flows into the block.
+    The last whole cycles of the record are projected onto sine and cosine.
+    """
+    if amplitude <= 0 or frequency <= 0 or cycles < 1:
+        raise MeasureError("drive amplitude, frequency and cycles must be positive")
+    span = cycles / frequency
+    if time[-1] - time[0] < span:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than {cycles} cycles")
+    mask = window(time, time[-1] - span, time[-1])
+    if mask.sum() < 16 * cycles:
+        raise MeasureError(f"{mask.sum()} samples in {cycles} cycles, too few for the fundamental")
+    omega = 2 * math.pi * frequency
+    t, i = time[mask], current[mask]
+    length = t[-1] - t[0]
+    in_phase = 2 * np.trapezoid(i * np.sin(omega * t), t) / length
+    quadrature = 2 * np.trapezoid(i * np.cos(omega * t), t) / length
+    return in_phase / amplitude, quadrature / (amplitude * omega)

@@ -14,6 +14,7 @@ from baftank.measure import MeasureError
 
 TARGET = 2.44e9
 OFFSET = 1e6
+SWEEP = (1e4, 1e7, 5)
 PHASES = 64
 STEP = 1e-3
 SETTLE = 120e-9
@@ -120,50 +121,88 @@ def search(folder):
 # Noise densities from .noise
 # =============================================================================
 
-def pair_tables(folder, la, lb, tail, frequency, offset=OFFSET):
-    """Drain noise at the carrier and at the offset, and conductance, of both pair devices at each phase."""
+def sweep_command(output, source):
+    """A .noise sweep over the offsets, with its spectrum's plot made current.
+
+    A swept .noise leaves its integrated plot current, so the plot before it
+    is selected for wrdata.
+    """
+    start, stop, per_decade = SWEEP
+    return [f"noise {output} {source} dec {per_decade} {start:.6e} {stop:.6e}", "setplot previous"]
+
+
+def read_sweep(path):
+    """Offsets and squared output noise of one sweep written by wrdata."""
+    offsets, columns = measure.read_wrdata(path, ["onoise_spectrum"])
+    density = columns["onoise_spectrum"] ** 2
+    if not np.all(np.isfinite(density)):
+        raise MeasureError(f"{path}: noise density is not finite")
+    return offsets, density
+
+
+def offset_index(offsets, offset=OFFSET):
+    """Index of the sweep point at the offset of the specification's figure."""
+    index = int(np.argmin(np.abs(offsets - offset)))
+    if abs(offsets[index] / offset - 1) > 1e-6:
+        raise MeasureError(f"the noise sweep has no point at {offset:.6g} Hz")
+    return index
+
+
+def pair_tables(folder, la, lb, tail, frequency):
+    """Drain noise at the carrier and over the offsets, and conductance, of both pair devices at each phase."""
     lines = spice.corner_preamble() + [
         "vla  la   0 dc 1 ac 1", "vlb  lb   0 dc 1", "vt   tail 0 dc 0.5", "vvss vss  0 0",
         "hla  nla  0 vla 1", "hlb  nlb  0 vlb 1", "xp   la lb tail vss pair",
-        ".control", "set num_threads=1"]
-    for left, right, common in zip(la, lb, tail):
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for phase, (left, right, common) in enumerate(zip(la, lb, tail)):
         lines += [f"alter vla dc={left:.6f}", f"alter vlb dc={right:.6f}", f"alter vt dc={common:.6f}",
                   "op", "print i(vla) i(vlb)",
                   f"alter vlb dc={right + STEP:.6f}", "op", "print i(vla)",
                   f"alter vlb dc={right:.6f}", f"alter vla dc={left + STEP:.6f}", "op", "print i(vlb)",
                   f"alter vla dc={left:.6f}",
                   f"noise v(nla) vla lin 1 {frequency:.6e} {frequency:.6e}", "print onoise_spectrum",
-                  f"noise v(nlb) vla lin 1 {frequency:.6e} {frequency:.6e}", "print onoise_spectrum",
-                  f"noise v(nla) vla lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum",
-                  f"noise v(nlb) vla lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum"]
+                  f"noise v(nlb) vla lin 1 {frequency:.6e} {frequency:.6e}", "print onoise_spectrum"]
+        lines += sweep_command("v(nla)", "vla") + [f"wrdata pair_slow_{phase}_a.txt onoise_spectrum"]
+        lines += sweep_command("v(nlb)", "vla") + [f"wrdata pair_slow_{phase}_b.txt onoise_spectrum"]
     lines += [".endc"]
     text = spice.run(folder, "pair_noise", "pair device noise over one period", lines)
     count = len(la)
     current_a = np.array(spice.values(text, "i(vla)", 2 * count))
     current_b = np.array(spice.values(text, "i(vlb)", 2 * count))
-    noise = np.array(spice.values(text, "onoise_spectrum", 4 * count)) ** 2
+    noise = np.array(spice.values(text, "onoise_spectrum", 2 * count)) ** 2
     base_a, stepped_a = current_a[0::2], current_a[1::2]
     base_b, stepped_b = current_b[0::2], current_b[1::2]
     g_left = np.abs(stepped_a - base_a) / STEP
     g_right = np.abs(stepped_b - base_b) / STEP
-    carrier = (noise[0::4], noise[1::4])
-    slow = (noise[2::4], noise[3::4])
-    return g_left, g_right, carrier, slow
+    carrier = (noise[0::2], noise[1::2])
+
+    # Slow noise as (phase, offset) tables, one for each device
+    offsets, slow = None, ([], [])
+    for phase in range(count):
+        for side, table in zip("ab", slow):
+            found, density = read_sweep(os.path.join(folder, f"pair_slow_{phase}_{side}.txt"))
+            if offsets is None:
+                offsets = found
+            elif len(found) != len(offsets) or np.any(found != offsets):
+                raise MeasureError(f"pair_slow_{phase}_{side}.txt: offsets differ from the first sweep")
+            table.append(density)
+    return g_left, g_right, carrier, offsets, (np.array(slow[0]), np.array(slow[1]))
 
 
-def tail_density(folder, code, tail, frequency, offset=OFFSET):
-    """Tail current noise at twice the carrier and at the offset, reference mirror included."""
+def tail_density(folder, code, tail, frequency):
+    """Tail current noise at twice the carrier and over the offsets, reference mirror included."""
     lines = spice.corner_preamble() + spice.code_sources(code) + [
         "vsup  vdd  0    {vdd}", "vvss  vss  0    0", "vpd   pd   0    0",
         "iiref vdd  iref 50u", "ciref iref 0    1p",
         f"vt    tail 0    dc {tail:.6f} ac 1", "ht    nt   0    vt 1",
         "xt    iref pd b3 b4 b5 tail bias vdd vss tail",
-        ".control", "set num_threads=1",
-        f"noise v(nt) vt lin 1 {2 * frequency:.6e} {2 * frequency:.6e}", "print onoise_spectrum",
-        f"noise v(nt) vt lin 1 {offset:.6e} {offset:.6e}", "print onoise_spectrum", ".endc"]
-    text = spice.run(folder, "tail_noise", "tail current noise at twice the carrier and at the offset", lines)
-    carrier, slow = spice.values(text, "onoise_spectrum", 2)
-    return carrier ** 2, slow ** 2
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"noise v(nt) vt lin 1 {2 * frequency:.6e} {2 * frequency:.6e}", "print onoise_spectrum"]
+    lines += sweep_command("v(nt)", "vt") + ["wrdata tail_slow.txt onoise_spectrum", ".endc"]
+    text = spice.run(folder, "tail_noise", "tail current noise at twice the carrier and over the offsets", lines)
+    carrier = spice.values(text, "onoise_spectrum", 1)[0]
+    offsets, slow = read_sweep(os.path.join(folder, "tail_slow.txt"))
+    return carrier ** 2, offsets, slow
 
 
 def tank_density(folder, code, frequency):
@@ -206,6 +245,34 @@ LEFT_OUT = (
 )
 
 
+def noise_curve(offsets, white, q_max, flicker, k_push, tail_slow):
+    """Every term of the estimate at each offset, in dBc/Hz.
+
+    white holds the white terms at OFFSET, which fall as 1/fm^2. flicker
+    holds (effective ISF, density by phase and offset) for each pair
+    device, and tail_slow the tail's current noise at each offset.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if np.any(offsets <= 0):
+        raise MeasureError("offsets must be positive")
+    curve = {name: level - 20 * np.log10(offsets / OFFSET) for name, level in white.items()}
+    curve["pair_flicker"] = np.array([
+        isf.close_in_dbc(offset, q_max, [isf.upconverted_power(gamma, density[:, index]) for gamma, density in flicker])
+        for index, offset in enumerate(offsets)])
+    curve["tail_pushing"] = np.array([isf.pushing_dbc(offset, k_push, density)
+                                      for offset, density in zip(offsets, tail_slow)])
+    curve["total"] = np.array([isf.add_dbc(*levels) for levels in zip(*curve.values())])
+    return curve
+
+
+def write_curve(path, offsets, curve):
+    names = list(curve)
+    with open(path, "w") as handle:
+        handle.write(",".join(["offset_hz"] + [f"{name}_dbc" for name in names]) + "\n")
+        for index, offset in enumerate(offsets):
+            handle.write(",".join([f"{offset:.6e}"] + [f"{curve[name][index]:.2f}" for name in names]) + "\n")
+
+
 def pushing(folder, code, nominal):
     """df/dI_tail at the code, from a second steady run with more tail current."""
     _, pushed, frequency = steady_state(folder, code, PUSH, "pushed")
@@ -221,9 +288,13 @@ def estimate(folder):
     lb = np.interp(phases, time, wave["vlb"])
     tail = np.interp(phases, time, wave["vtail"])
 
-    g_left, g_right, carrier, slow = pair_tables(folder, la, lb, tail, frequency)
+    g_left, g_right, carrier, offsets, slow = pair_tables(folder, la, lb, tail, frequency)
     share_left, share_right, share_tail = isf.pair_steering(g_left, g_right)
-    s_tail, s_tail_slow = tail_density(folder, code, float(np.mean(tail)), frequency)
+    s_tail, tail_offsets, tail_slow = tail_density(folder, code, float(np.mean(tail)), frequency)
+    if len(tail_offsets) != len(offsets) or np.any(tail_offsets != offsets):
+        raise MeasureError("the tail and pair noise sweeps have different offsets")
+    at = offset_index(offsets)
+    s_tail_slow = tail_slow[at]
     s_tank, inductance = tank_density(folder, code, frequency)
     k_push = pushing(folder, code, (frequency, wave["supply"]))
 
@@ -235,11 +306,12 @@ def estimate(folder):
         "tail": [(gamma * share_tail, s_tail)],
     }
     terms = {name: isf.phase_noise_dbc(OFFSET, q_max, sources) for name, sources in white.items()}
-    flicker = [isf.upconverted_power(gamma * share_left, slow[0]),
-               isf.upconverted_power(gamma * share_right, slow[1])]
-    terms["pair_flicker"] = isf.close_in_dbc(OFFSET, q_max, flicker)
-    terms["tail_pushing"] = isf.pushing_dbc(OFFSET, k_push, s_tail_slow)
+    flicker = [(gamma * share_left, slow[0]), (gamma * share_right, slow[1])]
+    curve = noise_curve(offsets, terms, q_max, flicker, k_push, tail_slow)
+    terms["pair_flicker"] = float(curve["pair_flicker"][at])
+    terms["tail_pushing"] = float(curve["tail_pushing"][at])
     total = isf.add_dbc(*terms.values())
+    write_curve(os.path.join(folder, "pn_curve.csv"), offsets, curve)
 
     print("note: phase noise is an estimate from .noise densities and the ISF of one steady-state "
           "transient, since ngspice has no periodic noise analysis")

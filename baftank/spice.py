@@ -43,13 +43,14 @@ def macro_text():
         return handle.read().replace("$ROOT", ROOT)
 
 
-def macro_body(skip=()):
+def macro_body(skip=(), keep=None):
     """The lines inside the baftank subcircuit, so that its inner nets are reachable.
 
     Instances named in skip are left out, for decks that take the tank apart.
+    With keep, only the instances named there stay, for block runs.
     """
     text = macro_text()
-    outside, body, inside = [], [], False
+    outside, body, inside, dropped = [], [], False, False
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "baftank"]:
@@ -59,14 +60,20 @@ def macro_body(skip=()):
             inside = False
             continue
         if inside:
-            if words and words[0].lower() in skip:
+            if words and words[0].startswith("+"):
+                if not dropped:
+                    body.append(line)
                 continue
-            body.append(line)
+            dropped = bool(words) and not words[0].startswith("*") and (
+                words[0].lower() in skip or (keep is not None and words[0].lower() not in keep))
+            if not dropped:
+                body.append(line)
         elif words and words[0].lower() == ".include":
             outside.append(line)
     if not body:
         raise MeasureError(f"{MACRO}: no baftank subcircuit")
-    missing = [name for name in skip if not any(line.split()[:1] == [name] for line in text.splitlines())]
+    wanted = list(skip) + list(keep or ())
+    missing = [name for name in wanted if not any(line.split()[:1] == [name] for line in text.splitlines())]
     if missing:
         raise MeasureError(f"{MACRO}: no instance {', '.join(missing)}")
     return outside + body

@@ -10,18 +10,64 @@ power-down current of the whole macro after running
 .param pd_at=40n
 .include $ROOT/benches/macro_drive.sp
 
+* =============================================================================
+* Band-select logic
+* =============================================================================
+
+* Gate-level netlist of the routed logic from make logic, on the kit's cells.
+* Its registers start as a calibration that ended at code 63 leaves them, and
+* its code outputs drive b0 to b5 in place of the code sources, which are
+* opened in the control section.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/logic/bandsel.spice
+.include $ROOT/build/logic/bandsel_state.spice
+
+vlogic  vdd     vlogic_dd  0
+xlogic  vlogic_dd 0 rst_n ref_clk div4 pd cal_start b0 b1 b2 b3 b4 b5 cal_done bandsel
+
+* Reference clock from the radio, 32 MHz with 100 ps edges through 200 ohm.
+* The first edge at 27 ns puts two rising edges and one falling edge into the
+* last 40 ns, where the current is averaged, so that average errs high by
+* about the charge of one rising edge.
+vref    refsrc  0          pulse(0 {vdd} 27n 100p 100p 15.525n 31.25n)
+rref    refsrc  ref_clk    200
+
+* Reset released, no calibration request
+vrst    rstsrc  0          {vdd}
+rrst    rstsrc  rst_n      500
+vcal    calsrc  0          0
+rcal    calsrc  cal_start  500
+cdone   cal_done 0         20f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xvco.la) v(xvco.lb) i(vsup) i(viref) i(vpd) i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5)
-tran 4p 160n
+alter rb0 = 1e15
+alter rb1 = 1e15
+alter rb2 = 1e15
+alter rb3 = 1e15
+alter rb4 = 1e15
+alter rb5 = 1e15
+save v(xvco.la) v(xvco.lb) v(b0) v(b5) i(vsup) i(viref) i(vpd) i(vref) i(vrst) i(vcal) i(vlogic)
 
-* Net current into the macro from every source, vss being the return
-let ipins = -i(vb0) - i(vb1) - i(vb2) - i(vb3) - i(vb4) - i(vb5) - i(vpd)
+* The largest step is 20 ps rather than the 4 ps step, which the error control
+* still shortens while the tank swings. With the logic's 3,300 transistors,
+* the run at 4 ps ran past 30 minutes.
+tran 4p 160n 0 20p
+
+* Net current into the macro and the logic from every source, vss being the return
+let ipins = -i(vpd) - i(vref) - i(vrst) - i(vcal)
 let isup  = -i(vsup) + i(viref) + ipins
 let iref  = i(viref)
 let vd    = v(xvco.la) - v(xvco.lb)
 wrdata pd_current.txt isup iref ipins vd
+
+* Logic's own supply current over one whole ref_clk period, and the code it holds
+meas tran i_logic avg i(vlogic) from=120.75n to=152n
+meas tran code_b0 find v(b0) at=159n
+meas tran code_b5 find v(b5) at=159n
+let i_logic_ua = i_logic * 1e6
+print i_logic_ua
 .endc
 .end

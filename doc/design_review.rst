@@ -35,7 +35,10 @@ The table lists every finding.
      - Misses calibrated_freq
      - The search keeps the nearer of the last kept trial c and the last
        rejected trial c+1, both already counted.
-     - Not covered yet. The logic and its bench are not built.
+     - logic_bench cases with final codes 0 and 3 modulo 4 (the 27.65 case
+       among them) and both range ends; the model bench's calibrations at
+       every corner and mismatch sample; the planted fault logic_later_trial,
+       which keeps the later of the last two trials and fails ten cases.
    * - DR-2
      - A fixed tail current gives 1.21 to 1.28 V at ff_cold, code 0 and 0.48
        to 0.52 V at ss_hot, code 63, since R_p spreads 2.5 to 1.
@@ -57,15 +60,18 @@ The table lists every finding.
        to 6.14 MHz at cap wcs.
      - Margin
      - The step is budgeted at 8.1 MHz and the DNL at 0.1 LSB.
-     - bank_block prints the step and the DNL at every corner. The
-       calibrated-frequency rows are not built yet.
+     - bank_block prints the step and the DNL at every corner, and
+       calibrated_freq and calibrated_freq_mismatch judge the error on the
+       model at every corner.
    * - DR-5
      - Whole-macro transients in the model bench overran CI's 30 minutes.
      - Margin
      - The model bench uses block runs, and the agreement bench runs the
        macro once per corner and code.
-     - CI wall time in the README. The model and agreement benches are not
-       built yet.
+     - CI wall time in the README. The model bench takes about 2.5
+       CPU-minutes of block runs and Icarus, and the agreement bench three
+       20 ns macro transients. CI still runs over 30 minutes, which
+       signoff/pending lists.
    * - DR-6
      - The phase-noise margin at ss_hot is 5 to 6 dB, not 8, and the stretch
        row is missed without a tail filter.
@@ -77,7 +83,8 @@ The table lists every finding.
      - Blocks the extracted rows
      - Drawn blocks get their layout key, and the fixed MIM is trimmed on the
        extracted netlist.
-     - Not covered yet. The core is not drawn.
+     - Every macro bench simulates the extracted pair, tail and bank, and the
+       README names the netlists behind each figure.
    * - DR-8
      - An off bank switch with its nodes at VDD peaks at 1.83 V at ff_cold
        with 1.2 V of amplitude.
@@ -102,7 +109,9 @@ The table lists every finding.
      - The div4 counter path is about 1.4 ns against 1.43 ns.
      - Margin
      - 1.43 ns constraint at both flow corners, one-gate-deep fast path.
-     - Not covered yet. The logic is not built.
+     - logic_flow at the slow and fast Liberty corners with a 5% derate
+       (logic_slack). The div4 side is a Johnson prescaler one inverter deep
+       and a counter at a quarter of div4.
    * - R2-1
      - A search interrupted by pd resumes mid-count. Without div4 for 60 ns
        it loses 37 counts, rejects code 24 and ends 31 MHz off.
@@ -110,7 +119,9 @@ The table lists every finding.
      - Only a finished code is held through pd. After release an
        interrupted search restarts from code[5], and every count window waits
        at least 8 ref_clk cycles so that div4 is running.
-     - Not covered yet. The logic is not built.
+     - logic_bench cases pd during a search, pd after a finish, and cal_start
+       with the release; every case checks that each window opened at least 8
+       cycles after a code change or release.
    * - R2-2
      - The search lands near codes 27, 14 and 43, so no corner tests the tail
        steps at 15/16, 31/32 and 47/48, where 1 fF more pair capacitance makes
@@ -119,7 +130,10 @@ The table lists every finding.
      - cal_err_mhz is the worst over capacitance offsets that place 2.44 GHz
        inside each tail step, and the step budget holds the pair's
        capacitance jump.
-     - Not covered yet. The model is not built.
+     - The model bench's calibrations with the target at 0.1, 0.3, 0.5, 0.7
+       and 0.9 of the steps 15/16, 31/32 and 47/48 at every corner and
+       mismatch sample (cal_err_mhz), with the pair's capacitance at each tail
+       setting; the planted fault bank_bit_short.
    * - R2-3
      - No row holds the LO level, so a dead buffer passes with the ratio read
        from feedthrough.

@@ -208,3 +208,41 @@ cause and the fix.
      - The 10 pF tail capacitor was still charging through the pair's
        subthreshold current in the window 80 to 120 ns after pd.
      - A PMOS pulls the tail node to vdd in power-down. The figure is 1.02 uA.
+   * - model
+     - The model ran 0.59% above the whole macro at tt and code 0, with the
+       pair's capacitance taken from a sine drive.
+     - A sine drive leaves out the tank's harmonics, which pull the running
+       frequency down by about 0.3%, and the macro's 4 ps time step read a
+       further 0.14% low (1, 2 and 4 ps gave 2.6365, 2.6358 and 2.6329 GHz
+       on one block run).
+     - The pair's capacitance comes from the pair and coil oscillating at each
+       tail setting, and the agreement bench runs the macro at 2 ps. The
+       difference at tt fell to 0.22%.
+   * - model
+     - A sine drive of the pair with the extracted tail took 16 CPU-seconds.
+     - Most of the matrix was the extracted tail, whose output only sets the
+       pair's current.
+     - The tail's DC run gives the current at each setting, and a sink holds
+       it in the pair's runs. The admittance moved by under 0.1 fF and the run
+       took 2.5 s.
+   * - model
+     - A block run with the pair and coil alone crashed ngspice (exit -11).
+     - The 50 uA reference source fed a node with nothing else on it.
+     - Block runs without the tail leave the reference source out.
+   * - model
+     - The coil's fit gave a negative capacitance and an infinite inductance.
+     - The least-squares columns, 1/w and w, differed by 21 orders.
+     - Both columns are scaled to one at 2.44 GHz.
+   * - model
+     - The model could stall at one simulation time after a release.
+     - The wait to the end of the wake-up delay could round to a zero delay.
+     - The wait is one femtosecond longer.
+   * - model_cal testbench
+     - The first calibration after time zero read 2553 counts at code 32,
+       where the model runs at 2403 MHz, and ended at code 33, 43 MHz off.
+     - The testbench held pd high from time zero, so the logic's asynchronous
+       resets saw no edge and the window register stayed unknown until the
+       first window, which then counted 136 cycles.
+     - The testbench starts with pd and rst_n released and asserts both at
+       the first calibration. The next calibration, from a clean reset,
+       ended at code 26, 2.1 MHz off.

@@ -55,6 +55,15 @@ def unit_sizes(text, name):
     return round(side, 3), round(width, 3)
 
 
+def unit_counts(text):
+    """Full units of each bit in the bank subcircuit."""
+    body = subcircuit(text, "bank")
+    counts = {bit: 0 for bit in range(6)}
+    for bit in re.findall(r"^xb(\d)u\d+\s+(?:\S+\s+){5}bank_unit\s*$", body, re.M):
+        counts[int(bit)] += 1
+    return counts
+
+
 def read_schematic():
     text = NETLIST.read_text()
     match = re.search(r"^\.param\s+cfix\s*=\s*(\S+)", text, re.M)
@@ -63,7 +72,7 @@ def read_schematic():
     # Each half holds cfix/2 at 1.5 fF/um2, as the schematic's w and l say
     fixed = snap(math.sqrt(number(match.group(1)) / 3e-3) * 1e6)
     units = {name: unit_sizes(text, name) for name in ("bank_unit", "bank_trim3", "bank_trim4", "bank_trim5")}
-    return fixed, units
+    return fixed, units, unit_counts(text)
 
 
 # =============================================================================
@@ -132,6 +141,17 @@ def assign_slots():
         bits[first] = bit
         bits[second] = None if bit == 0 else bit
     return bits
+
+
+def drop_missing(bits, trims, counts):
+    """Outermost slots of a bit become dummies where the schematic has fewer units."""
+    for bit in range(6):
+        slots = sorted((slot for slot, value in bits.items() if value == bit and slot not in trims),
+                       key=lambda slot: ((slot[0] - 3.5) ** 2 + (slot[1] - 3.5) ** 2, slot))
+        if counts[bit] > len(slots):
+            raise SystemExit(f"{NETLIST}: bit {bit} has {counts[bit]} units, the array {len(slots)} slots")
+        for slot in slots[counts[bit]:]:
+            bits[slot] = None
 
 
 def trim_slots(bits):
@@ -443,11 +463,12 @@ def fan_y(y_origin, index):
 # =============================================================================
 
 def draw_bank(library):
-    fixed, units = read_schematic()
+    fixed, units, counts = read_schematic()
     parts = Parts(units)
     cell = library.new_cell("bank")
     bits = assign_slots()
     trims = trim_slots(bits)
+    drop_missing(bits, trims, counts)
     width = SLOTS * PITCH_X + CENTRE_GAP
     axis = width / 2
     top = SLOTS * PITCH_Y

@@ -181,3 +181,34 @@ def test_missing_step_code_fails():
         measure.step_errors(ideal_bank([15, 31, 32, 47, 48]), (15, 31, 47))
     with pytest.raises(MeasureError):
         measure.step_errors({15: 2.4e9, 16: 2.5e9}, (15,))
+
+
+# =============================================================================
+# Large-signal admittance
+# =============================================================================
+
+def test_admittance_of_known_element():
+    frequency, amplitude = 2.4e9, 0.8
+    time = np.linspace(0, 10 / frequency, 4001)
+    omega = 2 * math.pi * frequency
+    # 2 mS against 150 fF, with a harmonic that must not leak in
+    current = (2e-3 * amplitude * np.sin(omega * time) + 150e-15 * amplitude * omega * np.cos(omega * time)
+               + 1e-3 * np.sin(3 * omega * time))
+    g, c = measure.fundamental_admittance(time, current, amplitude, frequency, 8)
+    assert g == pytest.approx(2e-3, rel=1e-3)
+    assert c == pytest.approx(150e-15, rel=1e-3)
+
+
+def test_admittance_sign_of_negative_conductance():
+    frequency, amplitude = 2.4e9, 0.5
+    time = np.linspace(0, 10 / frequency, 4001)
+    current = -5e-3 * amplitude * np.sin(2 * math.pi * frequency * time)
+    g, c = measure.fundamental_admittance(time, current, amplitude, frequency, 8)
+    assert g == pytest.approx(-5e-3, rel=1e-3)
+    assert abs(c) < 1e-18
+
+
+def test_admittance_short_record_fails():
+    time = np.linspace(0, 2e-9, 200)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_admittance(time, np.zeros_like(time), 1.0, 2.4e9, 8)

@@ -1,0 +1,63 @@
+# =============================================================================
+# model_bench.py
+# Calibrated frequency of the model from block runs
+# =============================================================================
+
+import os
+import sys
+
+from baftank import model_params, model_sim
+from baftank.measure import MeasureError
+
+INCLUDED = (
+    "the coil's parallel-equivalent inductance, own capacitance and loss across the band",
+    "each bank bit's capacitance and conductance, small signal at the tank's bias",
+    "the buffer's, divider's and wiring's load under a 0.9 V sine drive",
+    "the pair's capacitance at each tail setting, in oscillation with the coil, harmonics included",
+    "the frequency pushing through the pair's capacitance against its tail current",
+)
+LEFT_OUT = (
+    "the bank's and loads' response to the tank's harmonics",
+    "the tail's output impedance at twice the carrier (a sink holds the pair's tail current)",
+    "the supply's bond wire and the tap decoupling",
+)
+
+
+def worst(calibrations):
+    """Largest error magnitude in MHz and its case."""
+    if not calibrations:
+        raise MeasureError("no calibrations")
+    name = max(calibrations, key=lambda key: abs(calibrations[key][1]))
+    return abs(calibrations[name][1]), name
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
+        return 1
+    try:
+        model_params.extract(folder)
+        params = os.path.join(folder, "model.params")
+        rows = model_sim.code_table(folder, params)
+        calibrations = model_sim.calibrate(folder, params)
+        for mechanism in INCLUDED:
+            print(f"note: the model includes {mechanism}")
+        for mechanism in LEFT_OUT:
+            print(f"note: the model leaves out {mechanism}")
+        print(f"model_f0_ghz = {rows[0][0] / 1e9:.5f}")
+        print(f"model_f63_ghz = {rows[63][0] / 1e9:.5f}")
+        for name, (code, error) in calibrations.items():
+            print(f"cal_{name}_code = {code}")
+            print(f"cal_{name}_mhz = {error:.4f}")
+        error, name = worst(calibrations)
+        print(f"cal_err_mhz = {error:.4f}")
+        print(f"note: the worst calibration is {name}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

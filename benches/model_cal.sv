@@ -1,0 +1,109 @@
+// =============================================================================
+// model_cal.sv
+// Calibration of the model by the band-select logic
+// =============================================================================
+
+`timescale 1fs / 1fs
+
+module model_cal;
+
+  localparam real TARGET_HZ = 2.44e9;
+  localparam int  LIMIT     = 2000;
+
+  real        vdd  = 1.2;
+  real        vss  = 0.0;
+  real        iref = 50e-6;
+  logic       ref_clk   = 1'b0;
+  // Reset and pd start released, so that asserting them at the first
+  // calibration gives the edges that the logic's asynchronous resets need.
+  logic       rst_n     = 1'b1;
+  logic       pd        = 1'b0;
+  logic       cal_start = 1'b0;
+  logic [5:0] code;
+  logic       cal_done;
+  logic       lo_p, lo_n, div4;
+
+  baftank model (
+    .vdd (vdd),  .vss (vss),  .iref (iref), .pd (pd),
+    .b0 (code[0]), .b1 (code[1]), .b2 (code[2]), .b3 (code[3]), .b4 (code[4]), .b5 (code[5]),
+    .lo_p (lo_p), .lo_n (lo_n), .div4 (div4)
+  );
+
+  bandsel search (
+    .rst_n (rst_n), .ref_clk (ref_clk), .div4 (div4), .pd (pd),
+    .cal_start (cal_start), .code (code), .cal_done (cal_done)
+  );
+
+  // 32 MHz reference
+  always #15625000 ref_clk = ~ref_clk;
+
+  // ===========================================================================
+  // Target placement
+  // ===========================================================================
+
+  // Capacitance offset that puts the target at fraction of the way from the
+  // frequency of code low to that of code low + 1, by bisection. The point
+  // falls with the offset even where a faulty step runs backwards.
+  function automatic real offset_at(input int low, input real fraction);
+    real below, above, middle, point;
+    below = -400e-15;
+    above = 400e-15;
+    for (int step = 0; step < 60; step++) begin
+      middle = 0.5 * (below + above);
+      model.c_offset = middle;
+      point = (1.0 - fraction) * model.frequency(low) + fraction * model.frequency(low + 1);
+      if (point > TARGET_HZ) below = middle;
+      else above = middle;
+    end
+    model.c_offset = 0.0;
+    return 0.5 * (below + above);
+  endfunction
+
+  // ===========================================================================
+  // One calibration
+  // ===========================================================================
+
+  task automatic calibrate(input string name, input real offset);
+    real frequency;
+    int  cycles;
+    model.c_offset = offset;
+    pd        = 1'b1;
+    rst_n     = 1'b0;
+    cal_start = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+    pd = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    cal_start = 1'b1;
+    repeat (2) @(posedge ref_clk);
+    cal_start = 1'b0;
+    cycles = 0;
+    while (cal_done !== 1'b1 && cycles < LIMIT) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    if (cal_done !== 1'b1) begin
+      $display("calibration %s timeout code %0d", name, code);
+    end else begin
+      frequency = model.frequency(code);
+      $display("calibration %s code %0d f_hz %.6e error_mhz %.4f cycles %0d", name, code, frequency,
+               (frequency - TARGET_HZ) / 1e6, cycles);
+    end
+  endtask
+
+  initial begin
+    string name;
+    #1;
+    calibrate("own", 0.0);
+    for (int boundary = 15; boundary < 48; boundary += 16) begin
+      for (int tenth = 1; tenth < 10; tenth += 2) begin
+        name = $sformatf("step%0d_%0d", boundary, tenth);
+        calibrate(name, offset_at(boundary, tenth / 10.0));
+      end
+    end
+    $display("calibrations done");
+    $finish;
+  end
+
+endmodule

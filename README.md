@@ -21,8 +21,10 @@ band-select logic will count against the 32 MHz reference.
 
 The pair, tail and bank are drawn by one gdstk script (layout/) and every macro
 bench simulates their extracted netlists. The buffer, divider and coil stay
-schematic, with estimated wire loads. The real-number model and the
-band-select logic are not built yet. Every row, cell and fault of the
+schematic, with estimated wire loads. The band-select logic (logic/) goes
+through the kit's stock OpenROAD flow, and a real-number SystemVerilog model
+(model/) takes its parameters from block runs at each corner. The datasheet is
+doc/datasheet.rst. Every row, cell and fault of the
 specification that is not built or not met is listed in
 [signoff/pending](signoff/pending).
 
