@@ -26,6 +26,9 @@ def macro_frequency(folder, code):
     lines += spice.steady_drive() + spice.code_sources(code)
     lines += ["xvco vdd vss iref pd b0 b1 b2 b3 b4 b5 lo_p lo_n div4 baftank",
               f".ic v(xvco.la)={{vdd+{KICK / 2}}} v(xvco.lb)={{vdd-{KICK / 2}}}",
+              # The running operating point failed at ss_cold and code 63 on the
+              # divider's output without a starting guess for it.
+              ".nodeset v(div4)=0",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(xvco.la) v(xvco.lb)", f"tran 2p {RUN:.3e} 0 2p",
               "let vd = v(xvco.la) - v(xvco.lb)", f"wrdata macro_{code}.txt vd", ".endc"]

@@ -12,14 +12,17 @@ import sys
 import time
 from pathlib import Path
 
-WORK = Path("build/logic/flow")
-LOG = Path("build/logic/flow.log")
-STAMP = WORK / "inputs.sha256"
-CONFIG = Path("logic/flow/config.mk")
+BUILD = Path("build/logic")
 SLACK_TCL = Path("logic/flow/slack.tcl")
 PLATFORM = "ihp-sg13g2"
-DESIGN = "bandsel"
 NUM_CORES = 3
+
+# The search block is switched off in power-down and the hold block stays on,
+# so each is its own block with its own rails.
+DESIGNS = {
+    "bandsel_search": Path("logic/flow/search.mk"),
+    "bandsel_hold":   Path("logic/flow/hold.mk"),
+}
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -31,8 +34,16 @@ class FlowError(Exception):
     """The flow failed, or its results are missing, stale or unreadable."""
 
 
-def stage_dir(kind):
-    return WORK / kind / PLATFORM / DESIGN / "base"
+def work(design):
+    return BUILD / design
+
+
+def stamp(design):
+    return work(design) / "inputs.sha256"
+
+
+def stage_dir(kind, design):
+    return work(design) / kind / PLATFORM / design / "base"
 
 
 def input_digest():
@@ -56,21 +67,24 @@ def flow_home():
 # Flow run
 # =============================================================================
 
-def run_flow():
-    """Runs ORFS from a clean working folder; returns the run time in s."""
+def run_flow(design):
+    """Runs ORFS on one block from a clean working folder; returns the run time in s."""
     digest = input_digest()
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    WORK.mkdir(parents=True)
-    command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG.resolve()}",
-               f"WORK_HOME={WORK.resolve()}", f"NUM_CORES={NUM_CORES}", "finish"]
+    folder = work(design)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    log_path = BUILD / f"{design}.log"
+    command = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={DESIGNS[design].resolve()}",
+               f"WORK_HOME={folder.resolve()}", f"NUM_CORES={NUM_CORES}", "finish"]
     start = time.monotonic()
-    with open(LOG, "w") as log:
+    with open(log_path, "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        tail = LOG.read_text().splitlines()[-15:]
-        raise FlowError(f"the flow failed with exit code {result.returncode} (log: {LOG})\n" + "\n".join(tail))
-    STAMP.write_text(digest + "\n")
+        tail = log_path.read_text().splitlines()[-15:]
+        raise FlowError(f"the flow failed on {design} with exit code {result.returncode} (log: {log_path})\n"
+                        + "\n".join(tail))
+    stamp(design).write_text(digest + "\n")
     return time.monotonic() - start
 
 
@@ -124,8 +138,8 @@ def worst_slacks(corners):
     return figures
 
 
-def corner_figures(corner):
-    results = stage_dir("results")
+def corner_figures(corner, design):
+    results = stage_dir("results", design)
     liberty = flow_home() / "platforms" / PLATFORM / "lib" / LIBERTY[corner]
     environment = dict(os.environ, LOGIC_RESULTS=str(results.resolve()), LOGIC_LIBERTY=str(liberty))
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(SLACK_TCL)]
@@ -134,7 +148,7 @@ def corner_figures(corner):
     except FileNotFoundError:
         raise FlowError("openroad is not installed")
     if result.returncode != 0 or "[ERROR" in result.stdout:
-        raise FlowError(f"OpenROAD failed at the {corner} corner:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        raise FlowError(f"OpenROAD failed on {design} at the {corner} corner:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     figures = parse_figures(result.stdout)
     missing = {"setup_slack_ns", "hold_slack_ns", "unclocked_registers", "cell_count", "cell_area_um2"} - set(figures)
     if missing:
@@ -144,27 +158,34 @@ def corner_figures(corner):
     return figures
 
 
-def check_results():
-    results = stage_dir("results")
+def check_results(design):
+    results = stage_dir("results", design)
     needed = [results / name for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.v")]
     missing = [str(path) for path in needed if not path.is_file()]
     if missing:
         raise FlowError(f"no routed result ({', '.join(missing)}): run make logic")
-    if not STAMP.is_file() or STAMP.read_text().strip() != input_digest():
-        raise FlowError("the routed result was made from other RTL or flow files: run make logic")
+    if not stamp(design).is_file() or stamp(design).read_text().strip() != input_digest():
+        raise FlowError(f"the routed {design} was made from other RTL or flow files: run make logic")
 
 
 def report():
-    check_results()
-    corners = {corner: corner_figures(corner) for corner in LIBERTY}
-    figures = worst_slacks(corners)
-    for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
-        print(f"{name} = {figures[name]:.4f}")
-    print(f"slack_ns = {figures['slack_ns']:.4f}")
-    violations = route_violations(stage_dir("reports") / "5_route_drc.rpt", stage_dir("logs") / "5_2_route.log")
+    slacks, violations = [], 0
+    for design in DESIGNS:
+        check_results(design)
+        corners = {corner: corner_figures(corner, design) for corner in LIBERTY}
+        figures = worst_slacks(corners)
+        block = design.removeprefix("bandsel_")
+        for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
+            print(f"{block}_{name} = {figures[name]:.4f}")
+        count = route_violations(stage_dir("reports", design) / "5_route_drc.rpt",
+                                 stage_dir("logs", design) / "5_2_route.log")
+        print(f"{block}_route_violations = {count}")
+        print(f"{block}_cell_count = {corners['slow']['cell_count']:.0f}")
+        print(f"{block}_cell_area_um2 = {corners['slow']['cell_area_um2']:.1f}")
+        slacks.append(figures["slack_ns"])
+        violations += count
+    print(f"slack_ns = {min(slacks):.4f}")
     print(f"route_violations = {violations}")
-    print(f"cell_count = {corners['slow']['cell_count']:.0f}")
-    print(f"cell_area_um2 = {corners['slow']['cell_area_um2']:.1f}")
 
 
 def main(argv):
@@ -173,8 +194,9 @@ def main(argv):
         return 2
     try:
         if argv[1] == "run":
-            seconds = run_flow()
-            print(f"flow_time_s = {seconds:.0f}")
+            for design in DESIGNS:
+                seconds = run_flow(design)
+                print(f"{design}_flow_time_s = {seconds:.0f}")
         else:
             report()
     except FlowError as error:

@@ -122,7 +122,7 @@ def run(command, log, cwd):
 
 def simulate(bench, folder):
     """Compiles and runs one testbench in folder, and returns its log."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     image = folder / f"{bench.top}.vvp"
     run(["iverilog", "-g2012", "-s", bench.top, "-o", str(image), *map(str, sources(bench))],
         folder / f"{bench.top}_compile.log", folder)

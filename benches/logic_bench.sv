@@ -71,7 +71,7 @@ module logic_bench;
   always @(posedge ref_clk) since_change = since_change + 1;
   always @(code or negedge pd) since_change = 0;
 
-  always @(posedge dut.window) begin
+  always @(posedge dut.u_search.window) begin
     windows = windows + 1;
     trials.push_back(code);
     if (since_change < SETTLE_MIN) begin

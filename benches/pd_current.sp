@@ -14,21 +14,26 @@ power-down current of the whole macro after running
 * Band-select logic
 * =============================================================================
 
-* Gate-level netlist of the routed logic from make logic, on the kit's cells.
-* Its registers start as a calibration that ended at code 63 leaves them, and
+* Gate-level netlists of the routed logic from make logic, on the kit's cells.
+* The hold block starts as a calibration that ended at code 63 leaves it, and
 * its code outputs drive b0 to b5 in place of the code sources, which are
-* opened in the control section.
+* opened in the control section. The search block runs from the footer switch.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/build/logic/bandsel.spice
-.include $ROOT/build/logic/bandsel_state.spice
+.include $ROOT/build/logic/bandsel_search.spice
+.include $ROOT/build/logic/bandsel_hold.spice
+.include $ROOT/build/logic/bandsel_hold_state.spice
+.include $ROOT/circuits/logic_switch.sp
 
 vlogic  vdd     vlogic_dd  0
-xlogic  vlogic_dd 0 rst_n ref_clk div4 pd cal_start b0 b1 b2 b3 b4 b5 cal_done bandsel
+xhold   vlogic_dd 0 rst_n ref_clk pd begin_search load value0 value1 value2 value3 value4 value5 finish
++       ref_gated awake busy b0 b1 b2 b3 b4 b5 cal_done bandsel_hold
+xsearch vlogic_dd vgnd ref_gated div4 pd cal_start awake busy b0 b1 b2 b3 b4 b5
++       begin_search load value0 value1 value2 value3 value4 value5 finish bandsel_search
+xswitch pd vgnd vlogic_dd 0 logic_switch
 
 * Reference clock from the radio, 32 MHz with 100 ps edges through 200 ohm.
-* The first edge at 27 ns puts two rising edges and one falling edge into the
-* last 40 ns, where the current is averaged, so that average errs high by
-* about the charge of one rising edge.
+* The current is averaged over the last whole period, 128.75 to 160 ns, which
+* holds one rising and one falling edge.
 vref    refsrc  0          pulse(0 {vdd} 27n 100p 100p 15.525n 31.25n)
 rref    refsrc  ref_clk    200
 
@@ -64,7 +69,7 @@ let vd    = v(xvco.la) - v(xvco.lb)
 wrdata pd_current.txt isup iref ipins vd
 
 * Logic's own supply current over one whole ref_clk period, and the code it holds
-meas tran i_logic avg i(vlogic) from=120.75n to=152n
+meas tran i_logic avg i(vlogic) from=128.75n to=160n
 meas tran code_b0 find v(b0) at=159n
 meas tran code_b5 find v(b5) at=159n
 let i_logic_ua = i_logic * 1e6

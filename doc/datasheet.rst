@@ -89,8 +89,8 @@ code and adds the ports listed below.
    * - cal_start
      - input
      - A rising edge starts a calibration. An edge during a search is
-       ignored, and a level already high when rst_n is released counts as
-       an edge.
+       ignored, and a level already high when rst_n or pd is released counts
+       as an edge.
    * - cal_done
      - output
      - Set when a calibration has finished and code holds its result
@@ -102,8 +102,13 @@ code and adds the ports listed below.
      - Shared with the macro. pd gates ref_clk and div4 at the logic's input
        with the kit's clock-gate cell.
 
-After rst_n the code is 32 and cal_done is low. The logic holds only a
-finished code through power-down. A search that pd
+After rst_n the code is 32 and cal_done is low. The logic is two blocks. An
+always-on hold block keeps code, busy and cal_done, gates ref_clk and
+synchronises the release, and a search block counts div4 and runs the search
+from a ground that a footer switch opens in power-down. The hold block takes
+the search block's requests through AND gates held by awake, so the floating
+search block draws no current in it. The logic holds only a finished code
+through power-down. A search that pd
 interrupts is restarted from code[5] after the release, and every count window
 waits at least 8 ref_clk cycles so that div4 is running when counting begins.
 
@@ -296,7 +301,7 @@ calibration is given below.
      - 147
      - 4.59 us
    * - cal_start to cal_done, six trials
-     - 885
+     - 886
      - 27.7 us
 
 The count resolves 1 MHz, well under the bank's step, so the calibrated error

@@ -52,9 +52,12 @@ The table lists every finding.
        switching, about 20 to 30 uA at ff_hot.
      - Misses pd_current
      - pd gates ref_clk and div4 at the logic's input with the kit's
-       clock-gate cell, and the pd_current deck includes the logic.
-     - Not covered yet. The logic is not built, so pd_current runs on the
-       analog blocks alone.
+       clock-gate cell, the search state is switched off in power-down, and
+       the pd_current deck includes the logic.
+     - pd_current at ff_hot with both logic blocks' routed netlists on the
+       kit's cells and ref_clk running. The logic leaked 3.14 uA as one
+       block, so the search block now runs from a footer switch that opens
+       in power-down (doc/failures.rst).
    * - DR-4
      - Half a step plus 0.2 LSB of DNL plus one count plus settling gave 6.08
        to 6.14 MHz at cap wcs.

@@ -246,3 +246,24 @@ cause and the fix.
      - The testbench starts with pd and rst_n released and asserts both at
        the first calibration. The next calibration, from a clean reset,
        ended at code 26, 2.1 MHz off.
+   * - logic
+     - With the routed logic in the deck, pd_current read 4.33 uA at ff_hot
+       against 2 uA, of which the logic drew 3.14 uA.
+     - Each of the 49 flip-flops leaks about 21 nA at ff_hot and each gate 1.4
+       to 4.7 nA, against the 0.6 uA that the plan gave the logic.
+     - The logic is split into an always-on hold block (code, busy, cal_done,
+       the release synchroniser, the reference clock gate and isolation) and
+       a search block whose ground a footer switch opens in power-down.
+   * - logic flow
+     - The hold block's flow put 23 delay buffers on its inputs from the
+       search block.
+     - Hold repair met a minimum input delay of zero, and a buffer ahead of
+       the isolation gates draws current from a floating input.
+     - The requests are given a minimum input delay of 2 ns, as they leave
+       registers behind the search block's clock tree, and the ports get no
+       buffers.
+   * - logic flow
+     - The hold block's power grid failed (PDN-0351, then PDN-0185).
+     - About twenty cells gave a core too small for the rings and the
+       TopMetal1 straps.
+     - A fixed 110 by 110 um die with a 70 um core.

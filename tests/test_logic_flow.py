@@ -117,15 +117,15 @@ def test_results_follow_their_sources(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "logic/flow").mkdir(parents=True)
     (tmp_path / "logic/bandsel.sv").write_text("module bandsel; endmodule\n")
-    (tmp_path / "logic/flow/config.mk").write_text("export DESIGN_NAME = bandsel\n")
-    results = logic_flow.stage_dir("results")
+    (tmp_path / "logic/flow/search.mk").write_text("export DESIGN_NAME = bandsel_search\n")
+    results = logic_flow.stage_dir("results", "bandsel_search")
     results.mkdir(parents=True)
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.v"):
         (results / name).write_text("")
     with pytest.raises(FlowError):
-        logic_flow.check_results()
-    logic_flow.STAMP.write_text(logic_flow.input_digest() + "\n")
-    logic_flow.check_results()
+        logic_flow.check_results("bandsel_search")
+    logic_flow.stamp("bandsel_search").write_text(logic_flow.input_digest() + "\n")
+    logic_flow.check_results("bandsel_search")
     (tmp_path / "logic/bandsel.sv").write_text("module bandsel; wire a; endmodule\n")
     with pytest.raises(FlowError):
-        logic_flow.check_results()
+        logic_flow.check_results("bandsel_search")

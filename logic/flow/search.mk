@@ -1,18 +1,18 @@
 # =============================================================================
-# config.mk
-# ORFS configuration of the band-select logic
+# search.mk
+# ORFS configuration of the switched search block
 # =============================================================================
 
-export DESIGN_NAME     = bandsel
-export DESIGN_NICKNAME = bandsel
+export DESIGN_NAME     = bandsel_search
+export DESIGN_NICKNAME = bandsel_search
 export PLATFORM        = ihp-sg13g2
 
 LOGIC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 LOGIC_RTL  := $(abspath $(LOGIC_FLOW)/..)
 
 # The stock flow reads .sv files with read_verilog -sv unless told otherwise
-export VERILOG_FILES      = $(sort $(wildcard $(LOGIC_RTL)/*.sv))
-export SDC_FILE           = $(LOGIC_FLOW)/constraint.sdc
+export VERILOG_FILES      = $(LOGIC_RTL)/bandsel_search.sv $(LOGIC_RTL)/bandsel_count.sv
+export SDC_FILE           = $(LOGIC_FLOW)/search.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # =============================================================================

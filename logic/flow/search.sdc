@@ -1,9 +1,9 @@
 # =============================================================================
-# constraint.sdc
-# Timing constraints of the band-select logic
+# search.sdc
+# Timing constraints of the switched search block
 # =============================================================================
 
-current_design bandsel
+current_design bandsel_search
 
 # =============================================================================
 # Clocks
@@ -11,7 +11,7 @@ current_design bandsel
 
 # div4 comes first, because the flow takes the first period for ABC
 create_clock -name div4    -period 1.43  [get_ports div4]
-create_clock -name ref_clk -period 31.25 [get_ports ref_clk]
+create_clock -name ref_clk -period 31.25 [get_ports ref_gated]
 
 # The quarter-rate counter is clocked by the inverse of phase[1]. The clock is
 # created on the gate that drives the counter's clock pins rather than on the
@@ -30,20 +30,23 @@ set_timing_derate -late  1.05
 # Ports
 # =============================================================================
 
-set async_inputs [get_ports {rst_n pd cal_start}]
+set async_inputs [get_ports {pd cal_start}]
+set held_inputs  [get_ports {awake busy code[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-set_input_delay  0    -clock ref_clk $async_inputs
+# The held state comes from bandsel_hold's registers on the same gated clock,
+# and the requests go back to them. Each side gets a third of the period.
+set_input_delay  10.0 -clock ref_clk -max $held_inputs
+set_input_delay  0.0  -clock ref_clk -min $held_inputs
 set_output_delay 10.0 -clock ref_clk -max [all_outputs]
 set_output_delay 0.0  -clock ref_clk -min [all_outputs]
+set_input_delay  0    -clock ref_clk $async_inputs
 
-# rst_n, pd and cal_start come from the radio at any phase of ref_clk.
-# cal_start passes a two-register synchroniser, and so does the release of
-# rst_n and pd (wake_meta, awake). The other registers that they release hold
-# their value until awake rises, and the clock gates latch pd while their
-# clock is low. Only a bound on the wire is kept.
+# pd and cal_start come from the radio at any phase of ref_clk. cal_start
+# passes a two-register synchroniser, and the div4 clock gate latches pd while
+# its clock is low. Only a bound on the wire is kept.
 set_max_delay  2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 

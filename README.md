@@ -135,7 +135,62 @@ b63157a.
 | Pushing df/dI_tail | -6.8 MHz/mA | -10.9 MHz/mA |
 | Tail current noise at 1 MHz | 122 pA/rtHz | 131 pA/rtHz |
 
-## 3. Layout
+## 3. Model
+
+model/baftank.sv is a real-number SystemVerilog model of the macro with the
+macro's ports. Its frequency is f = 1 / (2 pi sqrt(L C)), where C is the sum of
+the coil's own capacitance, the bank with every bit off, each set bit's
+capacitance, the pair's capacitance at the code's tail setting and the
+buffer's, divider's and wiring's load. The pair's capacitance is interpolated
+against the tail current, which follows iref, and this carries the frequency
+pushing. The amplitude is the current-limited (2/pi) I_tail R_p, power-down
+stops the outputs, and they start after the wake-up delay.
+
+The model bench (baftank/model_bench.py) and the agreement bench
+(baftank/agreement.py) take the parameters from block runs at the same corner
+and mismatch sample (baftank/model_params.py), never from whole-macro runs:
+
+| Parameter | Block run |
+|---|---|
+| Coil inductance, own capacitance and loss | .ac of the coil and its feed, 2.1 to 2.8 GHz, fitted to -1/(w L) + w C |
+| Bank with every bit off, each bit | .ac of the extracted bank at 2.44 GHz, one bit at a time |
+| Buffer, divider and wiring load | 0.9 V peak sine drive, fundamental of the current |
+| Tail current at each code[5:3] | .dc of the extracted tail against its output voltage |
+| Pair capacitance at each code[5:3] | Pair and coil oscillating with the bank and loads of the setting's middle code as ideal parts |
+| Wake-up delay | Tail release transient, then growth from the 50 uV seed at the pair's small-signal conductance |
+
+The pair's capacitance is taken in oscillation because a sine drive leaves out
+the tank's harmonics, which pull the frequency down by about 0.3%. The model
+bench then lets the band-select logic calibrate the model in Icarus, once on
+the corner's own bank and fifteen times with a capacitance offset that puts
+2.44 GHz at 0.1 to 0.9 of the steps 15/16, 31/32 and 47/48, where the tail
+current steps. cal_err_mhz is the worst error. The agreement bench runs the
+whole macro at codes 0, 32 and 63 for 20 ns from a kicked tank at a 2 ps
+step, because the 4 ps step of the other benches reads about 0.14% low at
+2.63 GHz.
+
+## 4. Band-select logic
+
+logic/ holds the band-select logic in SystemVerilog. It counts div4 over 128
+ref_clk cycles through a two-bit Johnson prescaler, one inverter deep at up to
+700 MHz, and a ten-bit counter at a quarter of that rate. It runs a six-step
+binary search from code[5] down and keeps the nearer of the last kept and the
+last rejected trial. The logic is two blocks, each taken through the kit's
+stock OpenROAD flow by `make logic` (baftank/logic_flow.py). bandsel_hold
+stays powered in power-down and keeps the code, busy and cal_done, gates
+ref_clk and synchronises the release. bandsel_search counts and searches from
+a ground that a footer switch (circuits/logic_switch.sp) opens in power-down,
+because as one block the logic leaked 3.14 uA at ff_hot. The hold block takes
+the search block's requests through AND gates held by awake.
+
+The logic_flow bench reads the routed results with one Liberty corner at a
+time and a 5% derate. benches/logic_bench.sv checks the logic around the
+model in 19 cases (final codes 0 and 3 modulo 4, both range ends, targets at
+each tail step from both sides, pd during a search and after a finish,
+cal_start with the release, reset in a count). benches/logic_reset.sv fails
+on any unknown output after reset.
+
+## 5. Layout
 
 The core is drawn by layout/core.py with layout/tail.py and layout/bank.py,
 from the kit's PCells placed one at a time. The scripts read the device sizes
@@ -158,7 +213,7 @@ static nets folded onto vss (baftank/reduce.py, every value kept), because the
 unfolded netlist made a macro transient about four times slower. baftank/rules.py
 measures the kit's LU.b and wide-line spacing rules on the three GDS files.
 
-## 4. Coil
+## 6. Coil
 
 The coil model is generated from tests/cases/coil_octagon.toml by
 `python3 -m baftank.coil tests/cases/coil_octagon.toml -o circuits/coil.sp`.
@@ -178,13 +233,15 @@ tests/test_coil.py agrees with them within 1%.
 | L_common, ct to la and lb tied, 10 MHz | 0.232 nH |
 | Differential self-resonance | 16.4 GHz |
 
-## 5. Set-up
+## 7. Set-up
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
 kit under $PDK_ROOT, KLayout's Python module (in $PYTHON_EXE) for the kit's
-PCells, Magic and netgen as the sign-off command uses them, Python 3.11 with
-numpy, scipy, pytest and gdstk (requirements.txt), GNU make, and `signoff`,
-the project's tested sign-off command. Only a last line of `SIGNOFF PASS` from
+PCells, Magic and netgen as the sign-off command uses them, Icarus Verilog,
+Yosys with its built-in read_slang, OpenROAD and the stock OpenROAD flow in
+$FLOW_HOME with the platform ihp-sg13g2, Python 3.11 with numpy, scipy,
+pytest, gdstk and matplotlib (requirements.txt), GNU make, and `signoff`, the
+project's tested sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
@@ -198,14 +255,15 @@ The tests:
     make test
 
 `bash .ci/run` is what CI runs: it installs what is missing, draws and
-extracts the core, rebuilds the coil model and the sizing tables and checks
-them against the committed ones, runs the tests, prints signoff/pending and
+extracts the core, takes the logic through the flow, rebuilds the coil model
+and the sizing tables and checks them against the committed ones, runs the
+tests, prints signoff/pending and
 runs `signoff run` on each configuration in signoff/. `make sim BENCH=tuning
 CORNER=ss_hot` runs one bench at one corner, `make reltol` repeats the start-up
 bench with reltol tightened tenfold, and `make crossings` runs the block
 benches at the crossings recorded in doc/crossings.rst.
 
-## 6. Run time
+## 8. Run time
 
 The run of .ci/run on a fresh clone of commit b63157a, with an empty HOME on
 8 cores, took 2510 s of wall time, of which the spec check of
