@@ -234,6 +234,12 @@ beyond their load on the tank are left out.
 
 .. include:: datasheet_rows.rst
 
+The pd_current row has no figure in that run, because with two footer
+switches in series the bench ran past its 60 minutes. With the one 20 um
+footer of this design, `signoff sim signoff/baftank.toml pd_current --corner
+ff_hot` gave 1.985 uA at ff_hot, of which the logic drew 0.966 uA (extracted
+core and routed logic).
+
 5. Typical curves
 =================
 
@@ -324,6 +330,9 @@ When pd is asserted, every block stops drawing current:
   held in reset, so div4 is driven low and every node is static.
 - The bank holds its code, and its switch-node bias rail falls to vss.
 - The radio switches the reference current off at iref.
+- The band-select logic's clock gates stop ref_clk and div4, and a footer
+  switch opens the search block's ground. Only the hold block, with the
+  code, busy and cal_done, stays powered.
 
 The pd_current row bounds the supply current in this state, summed over every
 pin at code 63.
@@ -332,7 +341,9 @@ pin at code 63.
 -----------
 
 The logic keeps its finished code on the bank through power-down, and the
-radio then releases pd. For a short time after the release, a boost steers
+radio then releases pd. The search block's footer closes at once, and awake
+holds the block in reset until the second gated ref_clk edge, so it starts
+from a known state whatever its supply did while it was off. For a short time after the release, a boost steers
 the reference current into a small copy of the mirror diode, whose fast
 mirror charges the slice gates while their voltage stays near its final
 value. The tail first discharges its

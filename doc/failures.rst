@@ -267,3 +267,18 @@ cause and the fix.
      - About twenty cells gave a core too small for the rings and the
        TopMetal1 straps.
      - A fixed 110 by 110 um die with a 70 um core.
+   * - agreement bench
+     - The whole-macro run at ss_cold and code 63 stopped on its operating
+       point with the timestep too small at div4.
+     - The operating point is taken with the macro running, and the divider's
+       dynamic stages had no starting guess.
+     - A .nodeset of 0 V on div4. The run at ss_cold and code 63 then
+       converged.
+   * - pd_current bench
+     - With two 40 um footers in series the run passed the bench's 60 minutes
+       in CI and gave no figure.
+     - One footer had run in 39 minutes on a loaded machine. The cause of the
+       slower run was not analysed further.
+     - One 20 um footer, which an operating-point run at ff_hot put at 0.05 uA
+       of leakage against 0.11 uA at 40 um, and 120 minutes for the bench.
+       pd_current then read 1.985 uA at ff_hot in 34 minutes.

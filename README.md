@@ -30,44 +30,44 @@ specification that is not built or not met is listed in
 
 ## 1. Results
 
-Unless a row says otherwise, every figure below comes from the sign-off run
-`signoff run signoff/baftank.toml` made by .ci/run on a fresh clone of commit
-b63157a, at the five corners of the locked limits, with the pair, tail and bank
-simulated from their extracted layouts (the bank with its static-net
-capacitance folded onto vss) and the buffer, divider and coil from their
-netlists. That run also found the power-down current at 3.85 uA, because the
-10 pF tail capacitor was still charging through the pair in the window. The
-commit that brings this text adds a PMOS that pulls the tail node to vdd in
-power-down. The pd_current row and the figures marked (with the pull-up) come from
-`signoff sim signoff/baftank.toml pd_current --corner ff_hot` and `signoff sim
-signoff/baftank.toml startup --corner ss_hot` on that tree; the start-up now
-begins from a tail node at vdd, which costs about 1 ns at ss_hot. The other
-benches were not rerun on that tree. The worst corner is named. The limits are
-the specification's, except where the row is marked as the project's own.
+Every figure below comes from the sign-off run `signoff run
+signoff/baftank.toml` made by .ci/run on a fresh clone of commit 6b1f16f with
+an empty HOME on 8 cores, at the five corners of the locked limits. The pair,
+tail and bank are simulated from their extracted layouts (the bank with its
+static-net capacitance folded onto vss), the buffer, divider and coil from
+their netlists, and the logic in pd_current from its routed gate-level
+netlists on the kit's cell SPICE. Model rows come from the real-number model
+with parameters from block runs at each corner. The worst corner is named.
+The limits are the specification's, except where the row is marked as the
+project's own. doc/datasheet.rst lists every row at every corner.
 
-| Row | Limit | Value | Worst corner | Netlists |
+| Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
 | function_tt, LO over div4 at code 32 | 3.99 to 4.01 | 4.000 | tt | extracted core |
-| function, LO over div4 at codes 0 and 63 | 3.99 to 4.01 | 4.000 to 4.0002 | all | extracted core |
-| wakeup | at most 100 ns | 30.4 ns (with the pull-up; 29.4 ns in the CI run) | ss_hot | extracted core |
+| function, LO over div4 at codes 0 and 63 | 3.99 to 4.01 | 4.000 to 4.0003 | all | extracted core |
+| wakeup | at most 100 ns | 30.4 ns | ss_hot | extracted core |
 | tuning_low, f at code 63 | at most 2.36 GHz | 2.305 GHz | ff_cold | extracted core |
 | tuning_high, f at code 0 | at least 2.52 GHz | 2.559 GHz | ss_hot | extracted core |
 | amplitude at codes 0 and 63 | 0.5 to 1.2 V peak | 0.766 to 1.041 V | ss_hot, ff_cold | extracted core |
-| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.4 dBc/Hz | ff_cold | extracted core |
-| pd_current, every pin, code 63 | at most 2 uA | 1.02 uA (with the pull-up) | ff_hot | extracted core, logic not included |
+| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.35 dBc/Hz | ff_cold | extracted core |
+| pd_current, every pin, code 63 | at most 2 uA | 1.985 uA (logic 0.966 uA; from `signoff sim` on the final tree, see below) | ff_hot | extracted core and routed logic |
 | active_current at code 32 | at most 5.6 mA | 3.79 mA | tt | extracted core |
-| divider_start | at most 200 ns | 30.5 ns (with the pull-up; 29.5 ns in the CI run) | ss_hot | extracted core |
+| calibrated_freq | at most 6 MHz | 3.49 MHz | ss_hot | model |
+| calibrated_freq_mismatch, 6 samples | at most 6 MHz | 3.17 MHz | tt | model |
+| model_agreement at codes 0, 32 and 63 | at most 1% | 0.319% | ss_cold | model against extracted core |
+| divider_start | at most 200 ns | 30.5 ns | ss_hot | extracted core |
 | bias_loop_stability | at least 60 deg | 79.8 deg | ss_cold | schematic |
-| calibrated_freq, with mismatch | at most 6 MHz | not built | | model |
-| model_agreement | at most 1% | not built | | model |
-| logic rows | | not built | | |
-| phase_noise_stretch | at most -115 dBc/Hz | -118.4 dBc/Hz (stretch, met) | ff_cold | extracted core |
-| wakeup_stretch | at most 30 ns | 30.4 ns (stretch, missed by 0.4 ns, with the pull-up; 29.4 ns met in the CI run) | ss_hot | extracted core |
+| logic_bench, failed cases of 19 | 0 | 0 | | RTL and model in Icarus |
+| logic_reset, unknown outputs | 0 | 0 of 7792 checks | | RTL in Icarus |
+| logic_slack, setup and hold, slow and fast, 5% derate | at least 0 ns | 0.103 ns (hold, fast, search block) | | routed logic |
+| logic_route, violations | 0 | 0 | | routed logic |
+| phase_noise_stretch | at most -115 dBc/Hz | -118.35 dBc/Hz (stretch, met) | ff_cold | extracted core |
+| wakeup_stretch | at most 30 ns | 30.4 ns (stretch, missed by 0.4 ns) | ss_hot | extracted core |
 | lo_swing (own), codes 0 and 63 | at least 0.3 V peak | 0.487 V | ff_hot | extracted core |
-| device_stress (own), codes 0 and 63 | at most 1.45 V | 1.334 V | ss_cold | extracted core |
-| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.787 to 1.073 V | ss_hot, ss_cold | extracted core |
-| boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.338 V | ss_cold | extracted core |
-| tail_step_error (own) | at most 0.1 LSB | 0.43 LSB (missed, listed) | ss_cold | extracted core |
+| device_stress (own), codes 0 and 63 | at most 1.45 V | 1.333 V | ss_cold | extracted core |
+| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.788 to 1.073 V | ss_hot, ss_cold | extracted core |
+| boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.337 V | ss_cold | extracted core |
+| tail_step_error (own) | at most 0.1 LSB | 0.115 LSB (missed, listed) | ss_hot | extracted core |
 | tie_distance (own), LU.b | at most 20 um | 6.01 um | | drawn GDS |
 | wide_space (own), margin | at least 0 um | 0.16 um | | drawn GDS |
 | bank_q (own), every bit on | at least 40 | 55.2 | ss_hot | extracted bank |
@@ -84,30 +84,37 @@ the specification's, except where the row is marked as the project's own.
 
 The table below gives the main figures at each corner from the same run.
 
-| Corner | Wake-up (ns) | f code 0 (GHz) | f code 63 (GHz) | Amplitude at codes 0, 63 (V) | Phase noise (dBc/Hz) | Step error (LSB) |
-|---|---|---|---|---|---|---|
-| tt | 21.3 | 2.624 | 2.225 | 0.921, 0.931 | -120.6 | 0.059 |
-| ss_hot | 29.4 | 2.559 | 2.145 | 0.812, 0.766 | -119.7 | 0.115 |
-| ss_cold | 24.7 | 2.563 | 2.154 | 1.019, 1.008 | -122.0 | 0.434 |
-| ff_hot | 18.9 | 2.691 | 2.302 | 0.812, 0.832 | -118.5 | 0.033 |
-| ff_cold | 15.8 | 2.692 | 2.305 | 0.996, 1.041 | -118.4 | 0.071 |
+| Corner | Wake-up (ns) | f code 0 (GHz) | f code 63 (GHz) | Amplitude at codes 0, 63 (V) | Phase noise (dBc/Hz) | Step error (LSB) | Calibrated error (MHz) | Agreement (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 21.6 | 2.624 | 2.225 | 0.921, 0.931 | -120.6 | 0.060 | 3.04 | 0.223 |
+| ss_hot | 30.4 | 2.559 | 2.145 | 0.812, 0.766 | -119.7 | 0.115 | 3.49 | 0.165 |
+| ss_cold | 25.0 | 2.563 | 2.154 | 1.019, 1.008 | -122.0 | 0.071 | 3.40 | 0.319 |
+| ff_hot | 19.4 | 2.691 | 2.302 | 0.812, 0.832 | -118.5 | 0.031 | 2.68 | 0.173 |
+| ff_cold | 16.3 | 2.692 | 2.305 | 0.996, 1.041 | -118.4 | 0.069 | 2.88 | 0.071 |
+
+In the run of 6b1f16f, pd_current gave no figure: with two footer switches in
+series the run passed the bench's 60 minutes. The tree that carries this text
+has one 20 um footer and gives the bench 120 minutes, and `signoff sim
+signoff/baftank.toml pd_current --corner ff_hot` on it gave 1.985 uA, of which
+the logic drew 0.966 uA, in 34 minutes. Its other benches were not rerun, as
+nothing else changed. The same bench with the logic as one block gave 4.16 uA
+in the run of 72560bd.
 
 The start-up bench logs the tank voltage where the decaying 50 uV seed turns
 into growth. With the boosted tail and the tail node pulled to vdd in
 power-down, the seed falls to 0.2 nV at ss_hot and 4 nV at tt before growth
 sets in, so the start rests on the simulator's small residuals there. `make
-reltol` was run at ss_hot, the slowest corner, with the pull-up: the wake-up was
-30.443 ns at reltol 1e-5 against 30.429 ns at 1e-4. Before the pull-up and the
-tail capacitor it was 25.887 against 25.888 ns. With the pull-up, `signoff sim`
-gave a wake-up of 21.6 ns at tt and 16.3 ns at ff_cold, and 3.79 mA of active
-current at tt. The other corners were not rerun.
+reltol` was run at ss_hot, the slowest corner: the wake-up was 30.443 ns at
+reltol 1e-5 against 30.429 ns at 1e-4. The other corners were not rerun.
 
 The drawn blocks' own configurations passed whole in the same CI run:
 signoff/pair.toml, signoff/tail.toml and signoff/bank.toml each ended in SIGNOFF
-PASS with DRC and LVS passed. Both planted faults (tests/faults/) were caught:
-the bank's substrate ties drawn under every fourth slot row only fail
-tie_distance (22.2 um), and the buffer's load resistors typed 1.5 um long fail
-buffer_swing.
+PASS with DRC and LVS passed. The four planted faults (tests/faults/) were
+caught: the bank's substrate ties drawn under every fourth slot row fail
+tie_distance, the buffer's load resistors typed 1.5 um long fail buffer_swing,
+the logic keeping the nearer of its last two trials in time fails logic_bench
+(10 of 19 cases), and bit 4 of the bank one unit short fails calibrated_freq
+(7.3 MHz at ss_hot with the target in the middle of the 31/32 step).
 
 ## 2. Phase noise
 
@@ -122,17 +129,17 @@ the frequency pushing df/dI_tail, measured from a second steady run with
 weighted by the mean of its effective ISF. It leaves out supply and reference
 noise, AM-to-PM paths other than the pushing, and the buffer's and divider's
 noise beyond their load on the tank. The shares below come from the CI run of
-b63157a.
+6b1f16f, and doc/datasheet.rst plots each term against offset.
 
 | Term | tt, code 25 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
 |---|---|---|
-| Tank (coil, bank, loads) | -126.9, 24% | -129.3, 8% |
-| Pair, at the carrier | -132.4, 7% | -130.7, 6% |
+| Tank (coil, bank, loads) | -126.9, 24% | -129.2, 8% |
+| Pair, at the carrier | -132.5, 7% | -130.7, 6% |
 | Tail at twice the carrier | -125.7, 31% | -126.7, 15% |
-| Tail at 1 MHz through the pushing | -124.7, 39% | -119.9, 71% |
-| Pair at 1 MHz through the ISF's mean | -177.4, 0% | -169.4, 0% |
+| Tail at 1 MHz through the pushing | -124.7, 39% | -119.8, 71% |
+| Pair at 1 MHz through the ISF's mean | -172.2, 0% | -179.1, 0% |
 | Total | -120.6 | -118.4 |
-| Pushing df/dI_tail | -6.8 MHz/mA | -10.9 MHz/mA |
+| Pushing df/dI_tail | -6.7 MHz/mA | -11.0 MHz/mA |
 | Tail current noise at 1 MHz | 122 pA/rtHz | 131 pA/rtHz |
 
 ## 3. Model
@@ -265,9 +272,13 @@ benches at the crossings recorded in doc/crossings.rst.
 
 ## 8. Run time
 
-The run of .ci/run on a fresh clone of commit b63157a, with an empty HOME on
-8 cores, took 2510 s of wall time, of which the spec check of
-signoff/baftank.toml took 2256 s. This is over the 30 minutes aimed at, and is
-listed in signoff/pending. The whole-macro benches dominate: on the extracted
-core a 100 ns transient takes about 3 CPU-minutes, and the boundary bench runs
-eight 60 ns transients at each corner.
+The run of .ci/run on a fresh clone of commit 72560bd, with an empty HOME on
+8 cores, took 3601 s of wall time, of which the spec check of
+signoff/baftank.toml took 2866 s. The run of commit 6b1f16f was stopped after
+its spec check, which took 3979 s and ended in an error, because pd_current
+with a stacked pair of footer switches ran past the bench's 60 minutes. Both
+are over the 30 minutes aimed at, which signoff/pending lists. The whole-macro
+benches dominate: on the extracted core a 100 ns transient takes about 3
+CPU-minutes, the boundary bench runs eight 60 ns transients at each corner
+(about 17 minutes a corner), and pd_current with the logic's gate-level
+netlists takes 25 to 60 minutes on a loaded machine.
