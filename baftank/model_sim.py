@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 
+from baftank import logic_sim
 from baftank.measure import MeasureError
 from baftank.spice import NUMBER, ROOT
 
@@ -71,8 +72,6 @@ def frequencies(folder, params, codes):
 # =============================================================================
 
 CAL_BENCH = os.path.join(ROOT, "benches", "model_cal.sv")
-KIT_VERILOG = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
-               "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v")
 CALIBRATIONS = 16
 
 
@@ -84,7 +83,7 @@ def logic_sources():
     logic = sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".sv"))
     if not logic:
         raise MeasureError(f"{folder}: no SystemVerilog")
-    return logic + [os.path.join(kit, path) for path in KIT_VERILOG]
+    return logic + [os.path.join(kit, logic_sim.KIT_VERILOG, name) for name in logic_sim.KIT_FILES]
 
 
 def parse_calibrations(text, expected=CALIBRATIONS):
