@@ -282,3 +282,22 @@ cause and the fix.
      - One 20 um footer, which an operating-point run at ff_hot put at 0.05 uA
        of leakage against 0.11 uA at 40 um, and 120 minutes for the bench.
        pd_current then read 1.985 uA at ff_hot in 34 minutes.
+   * - logic flow
+     - The clock tree builder crashed on the search block.
+     - The flow's clock-inverter repair deleted the inverter that the
+       quarter-rate generated clock is created on.
+     - logic/flow/pre_cts.tcl marks that gate dont_touch.
+   * - logic flow
+     - The clock tree builder added about 40 delay buffers to the search
+       block.
+     - It balanced the div4 tree against the quarter-rate tree, though no path
+       joins them, and every buffer leaks in power-down.
+     - The tree is built with -no_insertion_delay.
+   * - model_cal testbench
+     - With bank bit 4 one unit short, the targets at the 15/16 and 47/48
+       steps landed outside the band and read 149 and 295 MHz of error.
+     - The offset search solved for a fraction of a step, which has no
+       solution where the step runs backwards.
+     - The search solves for the frequency between the two codes, which
+       falls with the offset in either case. The faulty bank then reads
+       7.3 MHz at the 31/32 step, and the sound bank is unchanged.
