@@ -117,8 +117,13 @@ Two cases were found under the mismatch samples, and both are listed in
 signoff/pending:
 
 - The divider divided by 5 in one of six samples at ss_cold, 2.8 GHz and
-  0.25 V peak per side (divider_mismatch). The sample's waveforms were not
-  examined; the self-biased input inverters' offset is the suspected cause.
+  0.25 V peak per side (divider_mismatch). Its waveforms show the cause: the
+  squaring inverter's output averages 0.43 V against 0.53 V without mismatch,
+  so the first TSPC's clock is high for 65% of the period and its low phase
+  is too short for the precharge. In 30 mismatch seeds of the same drive at
+  ss_cold (30 ns runs outside signoff), 3 fail, and the clock's duty cycle
+  spreads 7.3% (sigma); the TSPC divides from about 0.37 to 0.64. The attempts
+  to mend it are in doc/failures.rst.
 - One of six tail samples at ss_cold settled in 38.2 ns, against 14 to 16 ns
   for the others. The likely cause is mismatch in the boost's fast copy and
   mirror, which would leave the slice gates under their final density; this was

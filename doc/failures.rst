@@ -301,3 +301,30 @@ cause and the fix.
      - The search solves for the frequency between the two codes, which
        falls with the offset in either case. The faulty bank then reads
        7.3 MHz at the 31/32 step, and the sound bank is unchanged.
+   * - bank layout build
+     - In the sign-off run of 0fbf377 the bank_tie_rows fault's build
+       stopped in the kit's PCell library with a missing
+       bondpad_code_pre.py in /tmp.
+     - The kit's library writes each preprocessed PCell module under a fixed
+       name in the temporary folder and deletes it after loading. Two
+       fault builds drew the bank at once and one deleted the other's file.
+     - layout/core.py gives each PCell process its own temporary folder.
+       Two bank builds at once then both finished.
+   * - divider, second attempt
+     - An AC-coupled, self-biased restoring stage with a power-down header,
+       put between the input and squaring inverters to cut the trip offset
+       between them, left the divider dividing by 8 at ss_cold without
+       mismatch.
+     - The stage gains less than one at 2.8 GHz at 1.08 V and -20 C, and its
+       coupling cap passes 0.75, so the squaring inverter got a smaller swing
+       than before, against the same random offset.
+     - Not kept. divider_mismatch stays listed.
+   * - divider, third attempt
+     - A duty-cycle loop, the squaring inverter AC-coupled and biased through
+       1 Mohm from the inverted clock, divided in none of 6 samples at
+       ss_cold.
+     - Three inverting stages with a small-signal gain of about 100 and one
+       RC pole make a loop that runs a slow limit cycle; by estimate, a pole
+       low enough to be stable would take over 100 ns to settle.
+     - Not kept. divider_mismatch stays listed, with the three attempts as
+       its out_of_reach records.

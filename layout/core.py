@@ -8,6 +8,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -147,7 +148,9 @@ def pcell(name, **params):
     """Make one device with the kit's KLayout PCell and return it as a gdstk cell.
 
     Each device runs in its own KLayout process, because the kit's PCells are
-    made one at a time.
+    made one at a time. Each process gets its own temporary folder: the kit's
+    library writes a preprocessed module under a fixed name in the temporary
+    folder and deletes it, so two layout builds at once would race on it.
     """
     text = json.dumps(params, sort_keys=True)
     key = hashlib.sha1((name + text).encode()).hexdigest()[:10]
@@ -155,9 +158,11 @@ def pcell(name, **params):
     path.parent.mkdir(parents=True, exist_ok=True)
     library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    subprocess.run([python, "-c", PCELL_SCRIPT, str(library),
-                    str(library / "pycell4klayout-api/source/python"),
-                    str(path), name, text], check=True)
+    with tempfile.TemporaryDirectory(dir=path.parent) as scratch:
+        subprocess.run([python, "-c", PCELL_SCRIPT, str(library),
+                        str(library / "pycell4klayout-api/source/python"),
+                        str(path), name, text], check=True,
+                       env=dict(os.environ, TMPDIR=scratch))
     # KLayout's context cell holds the PCell's parameters and is left out.
     cells = [cell for cell in gdstk.read_gds(str(path)).cells
              if not cell.name.startswith("$$$")]
