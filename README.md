@@ -67,7 +67,7 @@ project's own. doc/datasheet.rst lists every row at every corner.
 | device_stress (own), codes 0 and 63 | at most 1.45 V | 1.333 V | ss_cold | extracted core |
 | boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.788 to 1.073 V | ss_hot, ss_cold | extracted core |
 | boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.337 V | ss_cold | extracted core |
-| tail_step_error (own) | at most 0.1 LSB | 0.115 LSB (missed, listed) | ss_hot | extracted core |
+| tail_step_error (own) | at most 0.1 LSB | 0.115 LSB (missed after three attempts, doc/attempts; listed) | ss_hot | extracted core |
 | tie_distance (own), LU.b | at most 20 um | 6.01 um | | drawn GDS |
 | wide_space (own), margin | at least 0 um | 0.16 um | | drawn GDS |
 | bank_q (own), every bit on | at least 40 | 55.2 | ss_hot | extracted bank |
@@ -79,7 +79,7 @@ project's own. doc/datasheet.rst lists every row at every corner.
 | tail_top_mismatch (own), 6 samples | at most 3.0 mA | 2.763 mA | ff_cold | extracted tail |
 | tail_bottom_mismatch (own), 6 samples | at least 1.85 mA | 2.507 mA | ss_hot | extracted tail |
 | bank_step_mismatch (own), 6 samples | at least 0.5 LSB | 0.828 LSB | tt | extracted bank |
-| divider_mismatch (own), 6 samples | 3.99 to 4.01 | 5.0 in one sample (missed, listed) | ss_cold | schematic divider |
+| divider_mismatch (own), 6 samples | 3.99 to 4.01 | 5.0 in one sample (missed after three attempts, doc/attempts; listed) | ss_cold | schematic divider |
 | buffer_mismatch (own), 6 samples | at least 0.3 V peak | 0.417 V | ss_hot | schematic buffer |
 
 The table below gives the main figures at each corner from the same run.
