@@ -92,17 +92,21 @@ def parse_bench(text):
 # Compile and run
 # =============================================================================
 
-def sources(bench):
+def logic_files():
+    """The logic's SystemVerilog and the kit's cell models for its clock gates."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
-        raise SimError("PDK_ROOT is not set")
+        raise SimError("PDK_ROOT is not set, so the kit's clock-gate cell has no model")
     logic = sorted((ROOT / "logic").glob("*.sv"))
     if not logic:
         raise SimError("no logic/*.sv")
-    files = [ROOT / bench.testbench, *logic]
+    return logic + [Path(kit) / KIT_VERILOG / name for name in KIT_FILES]
+
+
+def sources(bench):
+    files = [ROOT / bench.testbench, *logic_files()]
     if bench.model:
         files.append(MODEL)
-    files += [Path(kit) / KIT_VERILOG / name for name in KIT_FILES]
     for path in files:
         if not path.is_file():
             raise SimError(f"{path}: no such file")

@@ -76,14 +76,10 @@ CALIBRATIONS = 16
 
 
 def logic_sources():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise MeasureError("PDK_ROOT is not set, so the kit's clock-gate cell has no model")
-    folder = os.path.join(ROOT, "logic")
-    logic = sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".sv"))
-    if not logic:
-        raise MeasureError(f"{folder}: no SystemVerilog")
-    return logic + [os.path.join(kit, logic_sim.KIT_VERILOG, name) for name in logic_sim.KIT_FILES]
+    try:
+        return [str(path) for path in logic_sim.logic_files()]
+    except logic_sim.SimError as error:
+        raise MeasureError(str(error)) from error
 
 
 def parse_calibrations(text, expected=CALIBRATIONS):
