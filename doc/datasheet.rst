@@ -234,11 +234,8 @@ beyond their load on the tank are left out.
 
 .. include:: datasheet_rows.rst
 
-The pd_current row has no figure in that run, because with two footer
-switches in series the bench ran past its 60 minutes. With the one 20 um
-footer of this design, `signoff sim signoff/baftank.toml pd_current --corner
-ff_hot` gave 1.985 uA at ff_hot, of which the logic drew 0.966 uA (extracted
-core and routed logic).
+Of the 1.985 uA of pd_current at ff_hot, the logic draws 0.966 uA (extracted
+core and routed logic, same run).
 
 5. Typical curves
 =================

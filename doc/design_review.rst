@@ -57,7 +57,8 @@ The table lists every finding.
      - pd_current at ff_hot with both logic blocks' routed netlists on the
        kit's cells and ref_clk running. The logic leaked 3.14 uA as one
        block, so the search block now runs from a footer switch that opens
-       in power-down (doc/failures.rst).
+       in power-down (doc/failures.rst). The CI run of b711f5b gave 1.985 uA,
+       of which the logic drew 0.966 uA.
    * - DR-4
      - Half a step plus 0.2 LSB of DNL plus one count plus settling gave 6.08
        to 6.14 MHz at cap wcs.
@@ -158,7 +159,7 @@ The table lists every finding.
      - Each 0.2 mA tail step pushes the frequency a further 1.2 MHz at ss_hot, and 2.8 MHz at tt, in the direction of the capacitor step.
      - Calibration budget spent
      - 0.1 mA steps on code[5:3], and bits 3, 4 and 5 each with a trim unit 0.14, 0.29 and 0.57 of a unit short.
-     - boundary.step_error_lsb (tail_step_error) at every corner, from steady runs at codes 7, 8, 15, 16, 31, 32, 47 and 48.
+     - boundary.step_error_lsb (tail_step_error) at every corner, from steady runs at codes 7, 8, 15, 16, 31, 32, 47 and 48. It reads 0.031 to 0.072 LSB, but 0.115 LSB at ss_hot (CI run of b711f5b), and stays listed as out of reach after three attempts (doc/attempts); the model bench's calibrations inside these steps (R2-2) stay within 3.5 MHz of 2.44 GHz.
    * - R3-4
      - The tap was decoupled only by the bench's ideal 1 nF, while the tail node carries about 50 mV at twice the carrier.
      - The tap is no AC ground on die

@@ -328,3 +328,11 @@ cause and the fix.
        low enough to be stable would take over 100 ns to settle.
      - Not kept. divider_mismatch stays listed, with the three attempts as
        its out_of_reach records.
+   * - sign-off configuration
+     - In the CI run of e266eca, signoff reported both rows' out_of_reach
+       lists as missing files.
+     - The lists held each attempt's text, while signoff reads every entry as
+       the path of a record file.
+     - Each attempt is a file under doc/attempts, and the lists name the
+       files. The CI run of b711f5b printed both rows as unmet and out of
+       reach.

@@ -31,7 +31,7 @@ specification that is not built or not met is listed in
 ## 1. Results
 
 Every figure below comes from the sign-off run `signoff run
-signoff/baftank.toml` made by .ci/run on a fresh clone of commit 6b1f16f with
+signoff/baftank.toml` made by .ci/run on a fresh clone of commit b711f5b with
 an empty HOME on 8 cores, at the five corners of the locked limits. The pair,
 tail and bank are simulated from their extracted layouts (the bank with its
 static-net capacitance folded onto vss), the buffer, divider and coil from
@@ -50,7 +50,7 @@ project's own. doc/datasheet.rst lists every row at every corner.
 | tuning_high, f at code 0 | at least 2.52 GHz | 2.559 GHz | ss_hot | extracted core |
 | amplitude at codes 0 and 63 | 0.5 to 1.2 V peak | 0.766 to 1.041 V | ss_hot, ff_cold | extracted core |
 | phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.35 dBc/Hz | ff_cold | extracted core |
-| pd_current, every pin, code 63 | at most 2 uA | 1.985 uA (logic 0.966 uA; from `signoff sim` on the final tree, see below) | ff_hot | extracted core and routed logic |
+| pd_current, every pin, code 63 | at most 2 uA | 1.985 uA (logic 0.966 uA) | ff_hot | extracted core and routed logic |
 | active_current at code 32 | at most 5.6 mA | 3.79 mA | tt | extracted core |
 | calibrated_freq | at most 6 MHz | 3.49 MHz | ss_hot | model |
 | calibrated_freq_mismatch, 6 samples | at most 6 MHz | 3.17 MHz | tt | model |
@@ -92,13 +92,10 @@ The table below gives the main figures at each corner from the same run.
 | ff_hot | 19.4 | 2.691 | 2.302 | 0.812, 0.832 | -118.5 | 0.031 | 2.68 | 0.173 |
 | ff_cold | 16.3 | 2.692 | 2.305 | 0.996, 1.041 | -118.4 | 0.069 | 2.88 | 0.071 |
 
-In the run of 6b1f16f, pd_current gave no figure: with two footer switches in
-series the run passed the bench's 60 minutes. The tree that carries this text
-has one 20 um footer and gives the bench 120 minutes, and `signoff sim
-signoff/baftank.toml pd_current --corner ff_hot` on it gave 1.985 uA, of which
-the logic drew 0.966 uA, in 34 minutes. Its other benches were not rerun, as
-nothing else changed. The same bench with the logic as one block gave 4.16 uA
-in the run of 72560bd.
+pd_current has 0.015 uA of margin, and the logic draws 0.966 uA of it, with
+ref_clk running. The same bench with the logic as one block gave 4.16 uA in the run
+of 72560bd, and with two footer switches in series it ran past the bench's 60
+minutes in the run of 6b1f16f.
 
 The start-up bench logs the tank voltage where the decaying 50 uV seed turns
 into growth. With the boosted tail and the tail node pulled to vdd in
@@ -129,7 +126,7 @@ the frequency pushing df/dI_tail, measured from a second steady run with
 weighted by the mean of its effective ISF. It leaves out supply and reference
 noise, AM-to-PM paths other than the pushing, and the buffer's and divider's
 noise beyond their load on the tank. The shares below come from the CI run of
-6b1f16f, and doc/datasheet.rst plots each term against offset.
+b711f5b, and doc/datasheet.rst plots each term against offset.
 
 | Term | tt, code 25 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
 |---|---|---|
@@ -272,12 +269,10 @@ benches at the crossings recorded in doc/crossings.rst.
 
 ## 8. Run time
 
-The run of .ci/run on a fresh clone of commit 72560bd, with an empty HOME on
-8 cores, took 3601 s of wall time, of which the spec check of
-signoff/baftank.toml took 2866 s. The run of commit 6b1f16f was stopped after
-its spec check, which took 3979 s and ended in an error, because pd_current
-with a stacked pair of footer switches ran past the bench's 60 minutes. Both
-are over the 30 minutes aimed at, which signoff/pending lists. The whole-macro
+The run of .ci/run on a fresh clone of commit b711f5b, with an empty HOME on
+8 cores, took 2759 s of wall time, of which the spec check of
+signoff/baftank.toml took 2121 s and its planted faults 302 s. This is over
+the 30 minutes aimed at, which signoff/pending lists. The whole-macro
 benches dominate: on the extracted core a 100 ns transient takes about 3
 CPU-minutes, the boundary bench runs eight 60 ns transients at each corner
 (about 17 minutes a corner), and pd_current with the logic's gate-level
