@@ -80,6 +80,15 @@ def frequency(time, value, start, stop, level=0.0):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(time, value, stop, window, level=0.0):
+    """Frequency in the last window before stop, and its drift in ppm from the window before."""
+    if window <= 0 or stop - 2 * window < time[0]:
+        raise MeasureError(f"two windows of {window:.3g} s do not fit before {stop:.3g} s")
+    last = frequency(time, value, stop - window, stop, level)
+    earlier = frequency(time, value, stop - 2 * window, stop - window, level)
+    return last, 1e6 * (last / earlier - 1)
+
+
 def steady_since(time, clock, level, stop, tolerance=0.02):
     """Time of the first rising edge after which every period stays near the last one."""
     edges = crossings(time, clock, level)

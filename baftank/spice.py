@@ -100,6 +100,35 @@ def steady_drive():
 
 
 # =============================================================================
+# Steady runs
+# =============================================================================
+
+# Every frequency figure comes from trapezoidal steps of 4 ps. At 2.4 GHz they
+# read 0.025% below a 2 ps run, where gear at 4 ps read 0.10% below.
+STEP = 4e-12
+METHOD = "trap"
+
+# Charge that starts a steady run near its final swing, about 0.9 V across
+# the 1 pF tank. It enters as a current pulse, so no coil current is released.
+KICK_CHARGE = 0.9e-12
+PULSE = 20e-12
+EDGE = 5e-12
+
+
+def transient(stop, step=STEP):
+    """Control lines of a transient at the common step and method."""
+    return [f"option method={METHOD}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"]
+
+
+def kick(plus, minus, charge, at=10e-12, name="ikick"):
+    """Current pulse that moves charge from minus to plus across a tank, starting at a time."""
+    level = charge / PULSE
+    points = [(0, 0), (at, 0), (at + EDGE, level), (at + PULSE, level), (at + PULSE + EDGE, 0)]
+    wave = " ".join(f"{time:.4e} {value:.6e}" for time, value in points)
+    return f"{name} {minus} {plus} pwl({wave})"
+
+
+# =============================================================================
 # Running ngspice
 # =============================================================================
 

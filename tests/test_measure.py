@@ -212,3 +212,28 @@ def test_admittance_short_record_fails():
     time = np.linspace(0, 2e-9, 200)
     with pytest.raises(measure.MeasureError):
         measure.fundamental_admittance(time, np.zeros_like(time), 1.0, 2.4e9, 8)
+
+
+# =============================================================================
+# Settled frequency
+# =============================================================================
+
+def test_settled_frequency_reads_last_window_and_drift():
+    time = sampled(40e-9)
+    rising = 2 * math.pi * np.cumsum(np.where(time < 20e-9, F0, F0 * (1 + 100e-6))) * 2e-12
+    frequency, drift = measure.settled_frequency(time, np.sin(rising), 40e-9, 20e-9)
+    assert frequency == pytest.approx(F0 * (1 + 100e-6), rel=5e-6)
+    assert drift == pytest.approx(100.0, abs=5.0)
+
+
+def test_settled_frequency_drift_has_sign():
+    time = sampled(40e-9)
+    falling = 2 * math.pi * np.cumsum(np.where(time < 20e-9, F0, F0 * (1 - 300e-6))) * 2e-12
+    _, drift = measure.settled_frequency(time, np.sin(falling), 40e-9, 20e-9)
+    assert drift == pytest.approx(-300.0, abs=5.0)
+
+
+def test_settled_frequency_needs_two_windows():
+    time = sampled(15e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, np.sin(2 * math.pi * F0 * time), 15e-9, 10e-9)
