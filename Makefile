@@ -11,7 +11,7 @@ include Makefile.coil
 include Makefile.layout
 include Makefile.logic
 
-.PHONY: deps build test startup sim signoff reltol crossings datasheet
+.PHONY: deps build test startup sim signoff reltol step-check crossings datasheet
 
 # =============================================================================
 # Build and tests
@@ -57,6 +57,15 @@ reltol: deps layout extract
 	mkdir -p build
 	sed 's/reltol=1e-4/reltol=1e-5/' $(CONFIG) > build/reltol.toml
 	signoff sim build/reltol.toml startup --corner $(CORNER) --out build/signoff/reltol
+
+# Steady frequency at codes 0 and 63 with the common step against half of
+# it, the check behind the step that every frequency figure uses
+step-check: deps layout extract
+	mkdir -p build
+	cp $(CONFIG) build/step_check.toml
+	printf '%s\n' '' '[[bench]]' 'name    = "step_check"' 'command = "python3 -m baftank.step_check"' \
+	    'cell    = ["pair", "tail", "bank", "cmlbuf", "divider"]' >> build/step_check.toml
+	signoff sim build/step_check.toml step_check --corner $(CORNER) --out build/signoff/step_check
 
 # Shortest block benches at the crossings of the specification's ranges: slow
 # and cold, fast and hot at low supply, and passives against transistors. The

@@ -6,35 +6,16 @@
 import os
 import sys
 
-from baftank import measure, model_params, model_sim, spice
+from baftank import model_params, model_sim, steady
 from baftank.measure import MeasureError
 
 CODES = (0, 32, 63)
-KICK = 0.3
-RUN = 20e-9
-WINDOW = 8e-9
 
 
-def macro_frequency(folder, code):
-    """Steady frequency of the whole macro at one code.
-
-    The operating point is taken with the macro running, and the tank is
-    kicked to 0.3 V, so that the run skips the wake-up and settles within
-    a few tens of nanoseconds.
-    """
-    lines = spice.corner_preamble() + spice.macro_text().splitlines()
-    lines += spice.steady_drive() + spice.code_sources(code)
-    lines += ["xvco vdd vss iref pd b0 b1 b2 b3 b4 b5 lo_p lo_n div4 baftank",
-              f".ic v(xvco.la)={{vdd+{KICK / 2}}} v(xvco.lb)={{vdd-{KICK / 2}}}",
-              # The running operating point failed at ss_cold and code 63 on the
-              # divider's output without a starting guess for it.
-              ".nodeset v(div4)=0",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(xvco.la) v(xvco.lb)", f"tran 2p {RUN:.3e} 0 2p",
-              "let vd = v(xvco.la) - v(xvco.lb)", f"wrdata macro_{code}.txt vd", ".endc"]
-    spice.run(folder, f"macro_{code}", f"whole macro at code {code}", lines)
-    time, wave = measure.read_wrdata(os.path.join(folder, f"macro_{code}.txt"), ["vd"])
-    return measure.frequency(time, wave["vd"], RUN - WINDOW, RUN)
+def macro_frequencies(folder):
+    """Steady frequency and drift of the whole macro at each code."""
+    runs = steady.run(folder, CODES, "macro", ["v(xvco.la)", "v(xvco.lb)"], {"vd": "v(xvco.la) - v(xvco.lb)"})
+    return {code: steady.tank_figures(time, wave["vd"]) for code, (time, wave) in runs.items()}
 
 
 def disagreement(model, macro):
@@ -53,14 +34,19 @@ def main():
     try:
         model_params.extract(folder)
         model = model_sim.frequencies(folder, os.path.join(folder, "model.params"), CODES)
-        macro = {code: macro_frequency(folder, code) for code in CODES}
+        figures = macro_frequencies(folder)
+        macro = {code: figures[code]["frequency"] for code in CODES}
         for code in CODES:
+            print(f"drift_code{code}_ppm = {figures[code]['drift_ppm']:.3g}")
             print(f"model_f{code}_ghz = {model[code] / 1e9:.5f}")
             print(f"macro_f{code}_ghz = {macro[code] / 1e9:.5f}")
             print(f"agree_code{code}_pct = {100 * (model[code] / macro[code] - 1):.3f}")
         worst, code = disagreement(model, macro)
         print(f"agree_pct = {worst:.3f}")
         print(f"agree_worst_code = {code}")
+        drift, code = steady.worst_drift({code: figures[code]["drift_ppm"] for code in CODES})
+        print(f"drift_ppm = {drift:.3g}")
+        print(f"note: the largest frequency drift is at code {code}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

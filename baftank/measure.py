@@ -150,14 +150,31 @@ def wakeup_time(time, value, release, start, stop, fraction=0.8):
     return crossing - release, settled
 
 
-def growth_start(time, value, release, before):
-    """Smallest half-cycle peak between release and a later time, where growth takes over."""
+def growth_start(time, value, release, before, period, tolerance=0.25):
+    """Smallest carrier-rate half-cycle peak between release and a later time, where growth takes over.
+
+    Only half cycles whose length lies within tolerance of half the carrier
+    period count, so that a slow drift near zero is never taken for the
+    oscillation.
+    """
+    sign = np.signbit(value)
+    cuts = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    if len(cuts) < 4:
+        raise MeasureError("fewer than four zero crossings, so the signal does not oscillate")
+    lengths = np.diff(time[cuts])
+    carrier = np.abs(lengths / (period / 2) - 1) <= tolerance
     peak_time, peak = envelope(time, value)
-    mask = (peak_time >= release) & (peak_time <= before)
+    mask = carrier & (peak_time >= release) & (peak_time <= before)
     if not mask.any():
-        raise MeasureError("no half cycle between release and the wake-up point")
+        raise MeasureError("no half cycle at the carrier's rate between release and the wake-up point")
     index = int(np.argmin(np.where(mask, peak, np.inf)))
     return peak_time[index], peak[index]
+
+
+def first_period_peak(time, value, release, period):
+    """Largest magnitude in the first carrier period after release."""
+    mask = window(time, release, release + period)
+    return float(np.max(np.abs(value[mask])))
 
 
 # =============================================================================

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from baftank import isf, measure, spice
+from baftank import isf, measure, spice, steady
 from baftank.measure import MeasureError
 
 TARGET = 2.44e9
@@ -17,9 +17,10 @@ OFFSET = 1e6
 SWEEP = (1e4, 1e7, 5)
 PHASES = 64
 STEP = 1e-3
-SETTLE = 120e-9
-WINDOW = 20e-9
 PUSH = 0.2e-3
+
+# Frequency drift of each steady run, by its tag
+DRIFTS = {}
 
 
 # =============================================================================
@@ -71,25 +72,15 @@ def around(code, reach):
 
 def steady_state(folder, code, push=0.0, tag="steady"):
     """Steady oscillation at one code, with push amperes more tail current."""
-    drive_path = os.path.join(spice.ROOT, "benches", "macro_drive.sp")
-    with open(drive_path) as handle:
-        drive = handle.read()
-    if "xvco" not in drive:
-        raise MeasureError(f"{drive_path}: no macro instance")
-    lines = spice.corner_preamble() + spice.macro_text().splitlines()
-    lines += [f".param code={code}", ".param pd_at=1"]
-    lines += drive.splitlines()
-    lines += [f"ipush xvco.tail 0 dc {push:.6e}"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(xvco.la) v(xvco.lb) v(xvco.tail) i(vsup)", f"tran 4p {SETTLE}",
-              "let vla = v(xvco.la)", "let vlb = v(xvco.lb)", "let vtail = v(xvco.tail)",
-              "let isup = -i(vsup)", f"wrdata {tag}.txt vla vlb vtail isup", ".endc"]
-    spice.run(folder, tag, "steady oscillation for the phase-noise estimate", lines)
-    time, wave = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["vla", "vlb", "vtail", "isup"])
-    differential = wave["vla"] - wave["vlb"]
-    frequency = measure.frequency(time, differential, time[-1] - WINDOW, time[-1])
-    wave["supply"] = measure.average(time, wave["isup"], time[-1] - WINDOW, time[-1])
-    return time, wave, frequency
+    traces = {"vla": "v(xvco.la)", "vlb": "v(xvco.lb)", "vtail": "v(xvco.tail)", "isup": "-i(vsup)"}
+    runs = steady.run(folder, [code], tag, ["v(xvco.la)", "v(xvco.lb)", "v(xvco.tail)", "i(vsup)"], traces,
+                      extra=[f"ipush xvco.tail 0 dc {push:.6e}"],
+                      title="steady oscillation for the phase-noise estimate")
+    time, wave = runs[code]
+    figures = steady.tank_figures(time, wave["vla"] - wave["vlb"])
+    DRIFTS[f"{tag}_code{code}"] = figures["drift_ppm"]
+    wave["supply"] = measure.average(time, wave["isup"], time[-1] - steady.WINDOW, time[-1])
+    return time, wave, figures["frequency"]
 
 
 def search(folder):
@@ -326,6 +317,10 @@ def estimate(folder):
     print(f"pn_c_diff_ff = {capacitance * 1e15:.1f}")
     print(f"pn_push_mhz_per_ma = {k_push / 1e9:.4f}")
     print(f"pn_tail_noise_1mhz_pa = {math.sqrt(s_tail_slow) * 1e12:.2f}")
+    for tag, drift in DRIFTS.items():
+        print(f"drift_{tag}_ppm = {drift:.3g}")
+    drift, tag = steady.worst_drift(DRIFTS)
+    print(f"drift_ppm = {drift:.3g}")
     whole = sum(10 ** (term / 10) for term in terms.values())
     for name, term in terms.items():
         print(f"pn_{name}_dbc = {term:.2f}")

@@ -3,8 +3,13 @@
 * Radio-side sources and loads around the macro
 * =============================================================================
 
-* The including deck sets .param code and .param pd_at (the time pd is asserted,
-* or a time past the run to leave it released).
+* The including deck sets these parameters:
+*   code     bank and tail code
+*   held     1 to start in power-down, 0 to start running
+*   release  time at which pd starts to fall, when held
+*   pd_at    time at which pd is asserted again, or a time past the run
+*   kickq    charge moved from lb to la by a 20 ps current pulse
+*   kick_at  start of that pulse
 
 * Supply from the board's regulator and decoupling, then the package and
 * bond wire into the vdd pin. The ground return is ideal.
@@ -18,7 +23,8 @@ rbond  npkg    vdd     0.1
 * Reference current from the radio. Its source and output resistance are
 * switched off together in power-down, as the radio gates it.
 vrad   vradio  0       {vdd}
-iiref  vradio  irefsrc pwl(0 0 100p 50u {pd_at} 50u {pd_at+100p} 0)
+iiref  vradio  irefsrc pwl(0 {50u*(1-held)} {release} {50u*(1-held)} {release+100p} 50u
++      {pd_at} 50u {pd_at+100p} 0)
 riref  irefsrc rgate   2meg
 sref   rgate   vradio  0 pdsrc refgate
 .model refgate sw vt={-vdd/2} vh=0.05 ron=1 roff=1e15
@@ -26,7 +32,8 @@ ciref  irefsrc 0       50f
 viref  irefsrc iref    0
 
 * Power-down and code from the logic, through their drivers
-vpd    pdsrc   0       pwl(0 {vdd} 100p 0 {pd_at} 0 {pd_at+100p} {vdd})
+vpd    pdsrc   0       pwl(0 {vdd*held} {release} {vdd*held} {release+100p} 0
++      {pd_at} 0 {pd_at+100p} {vdd})
 rpd    pdsrc   pd      500
 .param bit0={floor(code/1)  - 2*floor(code/2)}
 .param bit1={floor(code/2)  - 2*floor(code/4)}
@@ -53,5 +60,8 @@ clop   lo_p    0       100f
 clon   lo_n    0       100f
 cdiv   div4    0       20f
 
-* Start-up imbalance of 50 uV across the tank
-.ic v(xvco.la)={vdd+25u} v(xvco.lb)={vdd-25u}
+* Seed or kick across the tank, set as charge. An .ic on la and lb would hold
+* them through the operating point, and the coil's DC current would then be
+* released into the tank.
+ikick  xvco.lb xvco.la dc 0 ac 1 pwl(0 0 {kick_at} 0 {kick_at+5p} {kickq/20p}
++      {kick_at+20p} {kickq/20p} {kick_at+25p} 0)

@@ -7,7 +7,11 @@ power-down current of the whole macro after running
 * Code 63 leaks most: every bank switch is on and every tail step enabled
 .include $ROOT/circuits/vco.sp
 .param code=63
+.param held=1
+.param release=100p
 .param pd_at=40n
+.param kick_at=75p
+.param kickq=50f
 .include $ROOT/benches/macro_drive.sp
 
 * =============================================================================

@@ -90,9 +90,34 @@ def test_growth_start_at_envelope_minimum():
     amplitude = 50e-6 * np.exp(-time / 1e-9) + 1e-9 * np.exp((time - 10e-9) / 1e-9)
     value = np.minimum(amplitude, 1.0) * np.sin(2 * math.pi * F0 * time)
     minimum_time = 0.5e-9 * (math.log(50e-6 / 1e-9) + 10)
-    at, level = measure.growth_start(time, value, 0.0, 40e-9)
+    at, level = measure.growth_start(time, value, 0.0, 40e-9, 1 / F0)
     assert at == pytest.approx(minimum_time, abs=0.3e-9)
     assert level < 1e-8
+
+
+def test_growth_start_skips_slow_drift():
+    time = sampled(60e-9, 4e-12)
+    amplitude = 50e-6 * np.exp(-time / 1e-9) + 1e-9 * np.exp((time - 10e-9) / 1e-9)
+    value = np.minimum(amplitude, 1.0) * np.sin(2 * math.pi * F0 * time)
+    # A slow wobble of 1e-12 V swamps the carrier between 8 and 12 ns.
+    quiet = (time > 8e-9) & (time < 12e-9)
+    value[quiet] = 1e-12 * np.sin(2 * math.pi * 0.25e9 * time[quiet])
+    at, level = measure.growth_start(time, value, 0.0, 40e-9, 1 / F0)
+    assert not 8e-9 < at < 12e-9
+    assert level > 1e-11
+
+
+def test_growth_start_needs_carrier_half_cycles():
+    time = sampled(20e-9, 4e-12)
+    value = 1e-6 * np.sin(2 * math.pi * 0.2e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.growth_start(time, value, 0.0, 20e-9, 1 / F0)
+
+
+def test_first_period_peak_after_release():
+    time = sampled(10e-9, 1e-12)
+    value = np.where(time < 1e-9, 1e-3, 50e-6 * np.cos(2 * math.pi * F0 * (time - 1e-9)))
+    assert measure.first_period_peak(time, value, 1e-9, 1 / F0) == pytest.approx(50e-6, rel=1e-3)
 
 
 # =============================================================================

@@ -1,0 +1,55 @@
+# =============================================================================
+# test_tuning.py
+# Tests of the steady-run figures
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from baftank import steady, tuning
+from baftank.measure import MeasureError
+
+F0 = 2.44e9
+
+
+def test_device_voltages_signs():
+    nets = {net: np.array([0.0]) for net in
+            {n for terminals in tuning.STRESSED.values() for n in terminals} - {"vdd", "vss"}}
+    nets["la"] = np.array([1.5])
+    nets["lb"] = np.array([0.9])
+    nets["tail"] = np.array([0.4])
+    pairs = tuning.device_voltages(nets, 1.2)
+    assert pairs["pair xm1 vgs"][0] == pytest.approx(0.5)
+    assert pairs["pair xm1 vgd"][0] == pytest.approx(-0.6)
+    assert pairs["pair xm1 vds"][0] == pytest.approx(1.1)
+    assert pairs["pair xm2 vgd"][0] == pytest.approx(0.6)
+    assert pairs["divider xfp xmp vds"][0] == pytest.approx(-1.2)
+
+
+@pytest.mark.parametrize("order", [(7, 15), (15, 7)])
+def test_worst_drift_either_order(order):
+    drifts = {7: 12.0, 15: -40.0}
+    drift, code = steady.worst_drift({code: drifts[code] for code in order})
+    assert (drift, code) == (40.0, 15)
+
+
+def test_worst_drift_needs_figures():
+    with pytest.raises(MeasureError):
+        steady.worst_drift({})
+
+
+def test_tank_figures_of_growing_sine():
+    time = np.arange(0.0, 20e-9, 2e-12)
+    amplitude = 0.8 * (1 + 0.01 * (time > time[-1] - steady.WINDOW))
+    figures = steady.tank_figures(time, amplitude * np.sin(2 * math.pi * F0 * time))
+    assert figures["frequency"] == pytest.approx(F0, rel=1e-5)
+    assert abs(figures["drift_ppm"]) < 5
+    assert figures["amplitude"] == pytest.approx(0.808, rel=1e-3)
+    assert figures["amplitude_drift_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_kick_grows_with_code():
+    assert steady.kick_charge(63) > steady.kick_charge(0) > 0
+    assert steady.kick_charge(0) == pytest.approx(steady.SWING * steady.C_CODE0)
