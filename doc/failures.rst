@@ -336,3 +336,50 @@ cause and the fix.
      - Each attempt is a file under doc/attempts, and the lists name the
        files. The CI run of b711f5b printed both rows as unmet and out of
        reach.
+   * - start-up bench
+     - The 50 uV seed, set by .ic on la and lb, put 466 uV (tt), 363 uV
+       (ss_hot) and 593 uV (ff_cold) across the tank within 0.6 ns of
+       release.
+     - An .ic holds its nodes through the operating point, so the coil
+       carried about 6.7 uA between the held sides and released it into
+       the tank at t = 0.
+     - The seed is a current pulse across the tank whose charge is the
+       tank's capacitance in power-down times 50 uV. The deck takes that
+       capacitance from the slope of the differential susceptance at
+       resonance, dB/dw = 2 C, in an .ac run before the transient.
+   * - start-up bench
+     - With the seed's charge placed 55 ps before pd fell, seed_uv read
+       41.9 uV at tt.
+     - In power-down the tank forgets its swing with a time constant of
+       about 1 ns, and the pair's capacitance grows as the tail turns on.
+     - The pulse fills the 25 ps just before pd starts to fall. seed_uv
+       then read 48.6 uV at tt and 48.7 uV at ss_hot.
+   * - steady benches
+     - Read 40 to 60 ns after a release, the boundary bench's amplitude at
+       ss_hot was 0.84 V against 0.75 V later, and the frequency still
+       drifted by about 80 ppm every 20 ns at 160 ns.
+     - Every steady run started in power-down, so the release boost, the
+       reference rail and the bank's off switch nodes were still settling.
+     - Steady runs take their operating point with pd released and the
+       reference on, and a charge kick of about 0.9 V puts the tank near its
+       final swing. At ss_hot and code 32 the frequency then moved by 40 ppm
+       from 5 to 60 ns.
+   * - steady benches
+     - Gear steps of 4 ps read 0.10% below gear steps of 2 ps at tt and
+       code 32, and 0.12% below trapezoidal steps of 2 ps.
+     - Gear's numerical damping adds phase error at 60 to 100 samples a
+       period.
+     - Trapezoidal steps of 4 ps for every frequency figure, 0.025% below
+       2 ps at the same point, at the same CPU time as gear.
+   * - steady benches
+     - With 12 ns runs and 4 ns windows the drift reached 36 ppm at tt and
+       code 8, against the 50 ppm row.
+     - The frequency still moves by 20 to 36 ppm in the first 8 ns after
+       the kick at tt. Its cause was not traced.
+     - Runs of 16 ns, read in the windows 8 to 12 and 12 to 16 ns. The
+       largest drift at tt became 19 ppm.
+   * - CI
+     - The CPU time printed by .ci/run read zero.
+     - bash's times ran inside a pipeline's subshell, which has no children.
+     - times writes to a file from the script's own shell, and awk reads
+       the file.
