@@ -8,8 +8,8 @@ import re
 
 import gdstk
 
-from core import (ROOT, CONT_SIZE, CONT_SPACE, VIA_SIZE, VIA_SPACE, cut_array, pcell,
-                  pin, place, rect, snap, tie_row, via_stack)
+from kit import (ROOT, CONT_SIZE, CONT_SPACE, VIA_SIZE, VIA_SPACE, cut_array, pcell,
+                 pin, place, rect, snap, tie_row, via_stack)
 
 NETLIST = ROOT / "circuits" / "bank.sp"
 

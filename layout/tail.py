@@ -7,8 +7,8 @@ import re
 
 import gdstk
 
-from core import (ROOT, CONT_SIZE, CONT_SPACE, VIA_SIZE, cut_array, pcell, pin, place,
-                  rect, snap, tie_row, via_stack)
+from kit import (ROOT, CONT_SIZE, CONT_SPACE, VIA_SIZE, cut_array, pcell, pin, place,
+                 rect, snap, tie_row, via_stack)
 
 NETLIST = ROOT / "circuits" / "tail.sp"
 
