@@ -7,7 +7,8 @@
 # as figures, beside the kit's own DRC: LU.b (section 7.2.2) and the wide-line
 # spacing rules M1.e, M1.f, Mn.e, Mn.f (sections 5.16, 5.17) and TM2.bR
 # (section 5.19). The shapes are taken as Manhattan, which the core's script
-# draws. Notches inside one merged shape are not measured.
+# draws. A wide line's parallel run is measured along its whole edge, edge
+# against facing edge. Notches inside one merged shape are not measured.
 
 import argparse
 import math
@@ -156,35 +157,172 @@ def tie_distance(shapes):
 # =============================================================================
 # Wide-line spacing
 # =============================================================================
+#
+# A wide line's space is measured edge against edge, not box against box, so
+# that a run is one run however its polygon would be cut into rectangles. The
+# edges of each merged shape are taken whole: collinear edges on one line are
+# joined, and the cut lines by which gdstk joins a hole to its outline cancel.
+# An edge is kept as (coordinate, low end, high end, side), side being +1 when
+# the metal lies below or left of it and -1 when above or right.
+
+HORIZONTAL, VERTICAL = 0, 1
+
+
+def union(intervals):
+    """Sorted, joined intervals covering the same points."""
+    joined = []
+    for low, high in sorted(intervals):
+        if high - low <= 0:
+            continue
+        if joined and low <= joined[-1][1] + PRECISION / 2:
+            joined[-1][1] = max(joined[-1][1], high)
+        else:
+            joined.append([low, high])
+    return [(low, high) for low, high in joined]
+
+
+def subtract(intervals, cuts):
+    """Parts of joined intervals outside joined cuts."""
+    left = []
+    for low, high in intervals:
+        for cut_low, cut_high in cuts:
+            if cut_high <= low or cut_low >= high:
+                continue
+            if cut_low - low > PRECISION / 2:
+                left.append((low, cut_low))
+            low = max(low, cut_high)
+            if low >= high:
+                break
+        if high - low > PRECISION / 2:
+            left.append((low, high))
+    return left
+
+
+def intersect(intervals, others):
+    """Points in both lists of joined intervals."""
+    both = []
+    for low, high in intervals:
+        for other_low, other_high in others:
+            a, b = max(low, other_low), min(high, other_high)
+            if b - a > PRECISION / 2:
+                both.append((a, b))
+    return both
+
+
+def boundary(polygons):
+    """Outline of Manhattan polygons as whole edges, by direction.
+
+    Returns {(direction, coordinate, side): [(low, high), ...]}: horizontal
+    edges lie at y = coordinate and span x from low to high, vertical ones at
+    x = coordinate. Edges on one line with the metal on the same side are
+    joined; where metal lies on both sides of a line (a hole's cut line) the
+    line is no edge.
+    """
+    raw = {}
+    for polygon in polygons:
+        points = np.asarray(polygon.points, dtype=float)
+        if len(points) < 3:
+            continue
+        following = np.roll(points, -1, axis=0)
+        turn = 1.0 if np.sum(points[:, 0] * following[:, 1] - following[:, 0] * points[:, 1]) > 0 else -1.0
+        for (x0, y0), (x1, y1) in zip(points, following):
+            dx, dy = x1 - x0, y1 - y0
+            if abs(dx) <= PRECISION / 2 and abs(dy) <= PRECISION / 2:
+                continue
+            if abs(dy) <= PRECISION / 2:
+                # Counterclockwise, the metal lies left of the walk
+                key = (HORIZONTAL, round((y0 + y1) / 2, 4), -1 if dx * turn > 0 else 1)
+                span = (min(x0, x1), max(x0, x1))
+            elif abs(dx) <= PRECISION / 2:
+                key = (VERTICAL, round((x0 + x1) / 2, 4), 1 if dy * turn > 0 else -1)
+                span = (min(y0, y1), max(y0, y1))
+            else:
+                raise RuleError("a shape is not Manhattan, so it can't be measured here")
+            raw.setdefault(key, []).append(span)
+    joined = {key: union(spans) for key, spans in raw.items()}
+    edges = {}
+    for (direction, coordinate, side), spans in joined.items():
+        spans = subtract(spans, joined.get((direction, coordinate, -side), []))
+        if spans:
+            edges[(direction, coordinate, side)] = spans
+    return edges
+
+
+def edge_table(edges):
+    """Edges as arrays per direction: coordinate, low, high, side."""
+    table = {HORIZONTAL: [], VERTICAL: []}
+    for (direction, coordinate, side), spans in edges.items():
+        table[direction] += [(coordinate, low, high, side) for low, high in spans]
+    return {direction: np.asarray(rows, dtype=float).reshape(-1, 4) for direction, rows in table.items()}
+
+
+def tightest_run(spans, run):
+    """Least gap at which the facing edges cover more than run along one stretch.
+
+    spans holds (gap, low, high) of every facing edge, projected onto the wide
+    edge. Taking them from the nearest out, the answer is the first gap at
+    which their joined projections hold a stretch longer than run: over that
+    stretch nothing lies farther away than the gap. Returns (gap, low, high)
+    or None.
+    """
+    covered = []
+    for gap, low, high in sorted(spans):
+        covered = union(covered + [(low, high)])
+        for stretch_low, stretch_high in covered:
+            if stretch_high - stretch_low > run + PRECISION / 2:
+                return gap, stretch_low, stretch_high
+    return None
+
 
 def spacing_margin(shapes, rule):
-    """Smallest space beside a wide line less the rule's space, over every facing pair.
+    """Smallest space beside a wide line less the rule's space, over every parallel run.
 
-    Returns (margin, where) with margin None when no other shape faces a wide
-    part within the rule's space plus one micron.
+    A run is the stretch of a wide part's edge (width above the rule's width,
+    found by eroding and growing each merged shape by half of it) along which
+    edges of other shapes face it across the gap, measured whole along the
+    edge. The space of a run is the largest gap along it, so a run longer than
+    the rule's run at a space below the rule's space fails however the shapes
+    are cut. Returns (margin, where) with margin None when no run longer than
+    the rule's run lies within the rule's space plus one micron; where is the
+    middle of the run on the wide line's edge.
     """
     lines = merged(shapes.get(rule.layer, []))
     if len(lines) < 2:
         return None, None
-    boxes, owner = [], []
-    for index, line in enumerate(lines):
-        pieces = rectangles([line])
-        boxes += pieces
-        owner += [index] * len(pieces)
-    boxes, owner = np.asarray(boxes), np.asarray(owner)
+    outlines = [boundary([line]) for line in lines]
+    tables = [edge_table(edges) for edges in outlines]
     reach = rule.space + 1.0
     worst, where = None, None
     for index, line in enumerate(lines):
-        others = boxes[owner != index]
-        for wx0, wy0, wx1, wy1 in rectangles(wide_parts([line], rule.width)):
-            run_y = np.minimum(wy1, others[:, 3]) - np.maximum(wy0, others[:, 1])
-            run_x = np.minimum(wx1, others[:, 2]) - np.maximum(wx0, others[:, 0])
-            space_x = np.maximum(others[:, 0] - wx1, wx0 - others[:, 2])
-            space_y = np.maximum(others[:, 1] - wy1, wy0 - others[:, 3])
-            space = np.where(run_y > rule.run, space_x, np.where(run_x > rule.run, space_y, np.inf))
-            space = space[(space > 0) & (space <= reach)]
-            if space.size and (worst is None or space.min() - rule.space < worst):
-                worst, where = float(space.min() - rule.space), (wx0, wy0)
+        wide = wide_parts([line], rule.width)
+        if not wide:
+            continue
+        others = {direction: np.concatenate([table[direction] for other, table in enumerate(tables) if other != index])
+                  for direction in (HORIZONTAL, VERTICAL)}
+        own = outlines[index]
+        for (direction, coordinate, side), spans in boundary(wide).items():
+            # Only the stretch of the wide part's edge that is the line's own edge
+            spans = intersect(spans, own.get((direction, coordinate, side), []))
+            facing = others[direction]
+            if not spans or not facing.size:
+                continue
+            gap = (facing[:, 0] - coordinate) * side
+            near = facing[(facing[:, 3] == -side) & (gap > 0) & (gap <= reach + PRECISION / 2)]
+            if not near.size:
+                continue
+            gaps = (near[:, 0] - coordinate) * side
+            for low, high in spans:
+                lows, highs = np.maximum(near[:, 1], low), np.minimum(near[:, 2], high)
+                keep = highs - lows > PRECISION / 2
+                found = tightest_run(list(zip(gaps[keep], lows[keep], highs[keep])), rule.run)
+                if found is None:
+                    continue
+                gap, run_low, run_high = found
+                margin = float(gap - rule.space)
+                if worst is None or margin < worst:
+                    middle = (run_low + run_high) / 2
+                    worst = margin
+                    where = (float(middle), float(coordinate)) if direction == HORIZONTAL else (float(coordinate), float(middle))
     return worst, where
 
 

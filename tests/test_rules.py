@@ -106,6 +106,87 @@ def test_upright_pair_is_measured(tmp_path):
     assert margin_of(shapes, "Mn.e", METAL2) == pytest.approx(-0.01, abs=1e-3)
 
 
+# A wide line whose wide part is not one rectangle: rectangles() cuts it into
+# vertical strips, each of which faces the neighbour over less than the rule's
+# run, while the whole edge faces it over more. The run must be measured whole.
+
+L_CASES = [
+    # rule, layer, arm width, arm length, space
+    ("M1.e",   METAL1,    0.35,  1.3, 0.22),
+    ("Mn.e",   METAL2,    0.45,  1.4, 0.24),
+    ("TM2.bR", TOPMETAL2, 6.0,  54.0, 5.00),
+]
+
+
+def transposed(boxes):
+    return [(layer, y0, x0, y1, x1) for layer, x0, y0, x1, y1 in boxes]
+
+
+def l_shape(layer, width, length, space):
+    """L-shaped wide line, upright arm at the left, long arm along y = 0, and a
+    narrow line below the long arm at the given space over its whole length."""
+    narrow = 0.2 if layer != TOPMETAL2 else 2.0
+    return [(layer, 0, 0, width, 3 * width),
+            (layer, 0, 0, length, width),
+            (layer, 0, -space - narrow, length, -space)]
+
+
+def strips_facing_below(shapes, layer, width):
+    """Lengths of the vertical strips of the wide part that face down at y = 0."""
+    wide = rules.wide_parts(rules.merged(shapes[layer][:1] + shapes[layer][1:2]), width)
+    return [x1 - x0 for x0, y0, x1, y1 in rules.rectangles(wide) if abs(y0) < 1e-6]
+
+
+@pytest.mark.parametrize("upright", [False, True])
+@pytest.mark.parametrize("name, layer, width, length, space", L_CASES)
+def test_l_shaped_wide_line_is_measured_whole(tmp_path, upright, name, layer, width, length, space):
+    rule = next(rule for rule in rules.WIDE_RULES if rule.name == name and rule.layer == layer)
+    turn = transposed if upright else list
+    near = rules.load(write(tmp_path, turn(l_shape(layer, width, length, space - 0.01)), "near"))
+    legal = rules.load(write(tmp_path, turn(l_shape(layer, width, length, space)), "legal"))
+    if not upright:
+        # Cut into strips, no piece of the long arm's edge is a run on its own
+        pieces = strips_facing_below(near, layer, rule.width)
+        assert len(pieces) > 1 and max(pieces) < rule.run < length
+    assert margin_of(near, name, layer) == pytest.approx(-0.01, abs=1e-3)
+    assert margin_of(legal, name, layer) == pytest.approx(0.0, abs=1e-3)
+    assert margin_of(legal, name, layer) >= -1e-6
+
+
+@pytest.mark.parametrize("layer, name", [(METAL1, "M1.f"), (METAL2, "Mn.f")])
+@pytest.mark.parametrize("space, margin", [(0.59, -0.01), (0.60, 0.0)])
+def test_run_beside_a_branched_neighbour_is_measured_whole(tmp_path, layer, name, space, margin):
+    # 20 by 10.5 um wide line over a 0.3 um line with two branches going down:
+    # cut into strips, the neighbour faces the wide line over 6, 1, 6, 1 and
+    # 6 um, each under the rule's 10 um run, and over 20 um as a whole.
+    below = -space
+    boxes = [(layer, 0, 0, 20, 10.5), (layer, 0, below - 0.3, 20, below),
+             (layer, 6, below - 5, 7, below), (layer, 13, below - 5, 14, below)]
+    shapes = rules.load(write(tmp_path, boxes))
+    assert max(x1 - x0 for x0, y0, x1, y1 in rules.rectangles(rules.merged(shapes[layer]))
+               if abs(y1 - below) < 1e-6) < 10.0
+    assert margin_of(shapes, name, layer) == pytest.approx(margin, abs=1e-3)
+
+
+@pytest.mark.parametrize("far, margin", [(0.21, -0.01), (0.23, 0.01)])
+def test_run_along_a_stepped_neighbour_takes_its_farthest_gap(tmp_path, far, margin):
+    # Wide Metal1 line over a neighbour that steps from 0.20 um to far away
+    # halfway: each half faces it over 0.6 um, the whole over 1.2 um
+    boxes = [(METAL1, 0, 0, 1.2, 0.35),
+             (METAL1, 0, -0.4, 0.6, -0.20), (METAL1, 0.6, -0.2 - far, 1.2, -far)]
+    shapes = rules.load(write(tmp_path, boxes))
+    assert margin_of(shapes, "M1.e", METAL1) == pytest.approx(margin, abs=1e-3)
+
+
+@pytest.mark.parametrize("space, margin", [(0.21, -0.01), (0.30, 0.08)])
+def test_line_inside_a_wide_ring_is_measured(tmp_path, space, margin):
+    # gdstk joins the ring's hole to its outline by a cut line, which is no edge
+    boxes = [(METAL1, 0, 0, 10, 2), (METAL1, 0, 8, 10, 10), (METAL1, 0, 2, 2, 8), (METAL1, 8, 2, 10, 8),
+             (METAL1, 2 + space, 3, 2.2 + space, 7)]
+    shapes = rules.load(write(tmp_path, boxes))
+    assert margin_of(shapes, "M1.e", METAL1) == pytest.approx(margin, abs=1e-3)
+
+
 # =============================================================================
 # Bad input
 # =============================================================================

@@ -216,7 +216,9 @@ signoff/tail.toml, signoff/bank.toml) with DRC, LVS and one row on the block
 alone. The bank is simulated from Magic's netlist with the capacitance to its
 static nets folded onto vss (baftank/reduce.py, every value kept), because the
 unfolded netlist made a macro transient about four times slower. baftank/rules.py
-measures the kit's LU.b and wide-line spacing rules on the three GDS files.
+measures the kit's LU.b and wide-line spacing rules on the three GDS files;
+a wide line's parallel run is measured edge against facing edge along its whole
+length, so it doesn't depend on how a polygon would be cut into rectangles.
 
 ## 6. Coil
 
