@@ -19,6 +19,11 @@ PHASES = 64
 STEP = 1e-3
 PUSH = 0.2e-3
 
+# Running frequency over the small-signal impedance peak, 1.0124 and 1.0129 at
+# tt and codes 22 and 26: the pair's capacitance at its DC bias exceeds its
+# average in oscillation.
+RUNNING_RATIO = 1.0125
+
 # Frequency drift of each steady run, by its tag
 DRIFTS = {}
 
@@ -86,14 +91,15 @@ def steady_state(folder, code, push=0.0, tag="steady"):
 def search(folder):
     """Code whose running frequency lies nearest 2.44 GHz, with its waveform.
 
-    The small-signal peak is found for every candidate code, one transient
-    gives the ratio of the running frequency to it, and the code is moved
-    once by that ratio.
+    The small-signal peak is found for every candidate code, and the first
+    transient runs at the code that a typical ratio of running frequency to
+    that peak points at. The transient gives this corner's own ratio, and the
+    code is moved once by it where it points elsewhere.
     """
     known = resonance(folder, [0, 16, 32, 48, 63], "coarse")
-    first = interpolate_code(known)
+    first = interpolate_code(known, TARGET / RUNNING_RATIO)
     known.update(resonance(folder, around(first, 2), "first"))
-    code = nearest_code(known)
+    code = nearest_code({c: f * RUNNING_RATIO for c, f in known.items()})
     time, wave, frequency = steady_state(folder, code)
 
     scale = frequency / known[code]
