@@ -52,9 +52,11 @@ def deck(codes, tag, saves, traces, extra=(), run=RUN, step=spice.STEP):
     lines += [f".param code={codes[0]}", ".param held=0", ".param release=100p", ".param pd_at=1",
               f".param kick_at={KICK_AT:.3e}", f".param kickq={kick_charge(codes[0]):.6e}"]
     lines += drive_lines() + list(extra)
-    # The running operating point failed at ss_cold and code 63 on the
-    # divider's output without a starting guess for it.
-    lines += [".nodeset v(div4)=0"]
+    # The running operating point failed at ss_cold (codes 17 and 63) through
+    # gmin and source stepping, and the transient operating point then ran
+    # the oscillator. A 1 Tohm shunt on every node, about 2 nA in all, lets
+    # Newton converge directly.
+    lines += [".option rshunt=1e12", ".nodeset v(div4)=0"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
               "save " + " ".join(saves)]
     for code in codes:
