@@ -24,6 +24,39 @@ def supply():
 
 
 # =============================================================================
+# Device voltages
+# =============================================================================
+
+# Drain, gate and source nets of the devices that the tank swing reaches. The
+# bank's switches are left to bank_block, which drives them with 1.2 V peak,
+# because the extracted bank's inner nets can't be probed through the macro.
+STRESSED = {
+    "pair xm1":          ("la", "lb", "tail"),
+    "pair xm2":          ("lb", "la", "tail"),
+    "cmlbuf xin_p":      ("lo_n", "la", "buf_tail"),
+    "cmlbuf xin_n":      ("lo_p", "lb", "buf_tail"),
+    "divider xfp xmn":   ("div_op", "div_gp", "vss"),
+    "divider xfp xmp":   ("div_op", "div_gp", "vdd"),
+    "divider xfn xmn":   ("div_on", "div_gn", "vss"),
+    "divider xfn xmp":   ("div_on", "div_gn", "vdd"),
+}
+
+
+STRESS_NETS = sorted({net for terminals in STRESSED.values() for net in terminals} - {"vdd", "vss"})
+
+
+def device_voltages(wave, vdd):
+    """VGS, VGD and VDS of every listed device, keyed by device and pair."""
+    nets = dict(wave, vdd=vdd, vss=0.0)
+    pairs = {}
+    for device, (drain, gate, source) in STRESSED.items():
+        pairs[f"{device} vgs"] = nets[gate] - nets[source]
+        pairs[f"{device} vgd"] = nets[gate] - nets[drain]
+        pairs[f"{device} vds"] = nets[drain] - nets[source]
+    return pairs
+
+
+# =============================================================================
 # Start-up at code 32
 # =============================================================================
 
@@ -46,6 +79,12 @@ def startup(folder):
     at, level = measure.growth_start(time, wave["vd"], RELEASE, RELEASE + wakeup, period)
     report("growth_ns", (at - RELEASE) * 1e9)
     report("growth_vd_uv", level * 1e6)
+
+    # Device voltages over the whole start-up, overshoot included
+    _, stress = measure.read_wrdata(os.path.join(folder, "stress.txt"), STRESS_NETS)
+    device, worst = measure.worst_voltage(device_voltages(stress, vdd))
+    report("vmax_device_v", worst)
+    print(f"note: the highest device voltage in the start-up is {device}")
 
     steady = measure.steady_since(time, wave["vdiv"], vdd / 2, time[-1])
     report("div_start_ns", (steady - RELEASE) * 1e9)

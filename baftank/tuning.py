@@ -8,7 +8,7 @@ import sys
 
 from baftank import measure, model_params, model_sim, steady
 from baftank.measure import MeasureError
-from baftank.post import report, supply
+from baftank.post import device_voltages, report, supply
 
 ENDS = (0, 63)
 BOUNDARIES = (7, 15, 31, 47)
@@ -31,32 +31,6 @@ TRACES = {
     "div_gn":   "v(xvco.xdiv.gate_n)",
     "div_on":   "v(xvco.xdiv.front_n)",
 }
-
-# Drain, gate and source nets of the devices that the tank swing reaches. The
-# bank's switches are left to bank_block, which drives them with 1.2 V peak,
-# because the extracted bank's inner nets can't be probed through the macro.
-STRESSED = {
-    "pair xm1":          ("la", "lb", "tail"),
-    "pair xm2":          ("lb", "la", "tail"),
-    "cmlbuf xin_p":      ("lo_n", "la", "buf_tail"),
-    "cmlbuf xin_n":      ("lo_p", "lb", "buf_tail"),
-    "divider xfp xmn":   ("div_op", "div_gp", "vss"),
-    "divider xfp xmp":   ("div_op", "div_gp", "vdd"),
-    "divider xfn xmn":   ("div_on", "div_gn", "vss"),
-    "divider xfn xmp":   ("div_on", "div_gn", "vdd"),
-}
-
-
-def device_voltages(wave, vdd):
-    """VGS, VGD and VDS of every listed device, keyed by device and pair."""
-    nets = dict(wave, vdd=vdd, vss=0.0)
-    pairs = {}
-    for device, (drain, gate, source) in STRESSED.items():
-        pairs[f"{device} vgs"] = nets[gate] - nets[source]
-        pairs[f"{device} vgd"] = nets[gate] - nets[drain]
-        pairs[f"{device} vds"] = nets[drain] - nets[source]
-    return pairs
-
 
 # =============================================================================
 # Figures of one code

@@ -40,7 +40,8 @@ reset
 
 * Steps of 8 ps, twice the steady benches' step. This bench gives no
 * frequency figure, and at ss_hot the wake-up moved by 0.05% against 4 ps.
-save v(xvco.la) v(xvco.lb) v(lo_p) v(lo_n) v(div4) i(vsup) i(viref)
+save v(xvco.la) v(xvco.lb) v(lo_p) v(lo_n) v(div4) i(vsup) i(viref) v(xvco.tail) v(xvco.xbuf.tail)
++ v(xvco.xdiv.gate_p) v(xvco.xdiv.front_p) v(xvco.xdiv.gate_n) v(xvco.xdiv.front_n)
 option method=trap
 option klu
 tran 8p 200.1n 0 8p
@@ -49,5 +50,18 @@ let vlo  = v(lo_p) - v(lo_n)
 let vdiv = v(div4)
 let isup = -i(vsup) + i(viref)
 wrdata startup.txt vd vlo vdiv isup
+
+* Terminal voltages for the stress check, whole start-up
+let la        = v(xvco.la)
+let lb        = v(xvco.lb)
+let tail      = v(xvco.tail)
+let lo_p      = v(lo_p)
+let lo_n      = v(lo_n)
+let buf_tail  = v(xvco.xbuf.tail)
+let div_gp    = v(xvco.xdiv.gate_p)
+let div_op    = v(xvco.xdiv.front_p)
+let div_gn    = v(xvco.xdiv.gate_n)
+let div_on    = v(xvco.xdiv.front_n)
+wrdata stress.txt la lb tail lo_p lo_n buf_tail div_gp div_op div_gn div_on
 .endc
 .end

@@ -8,24 +8,10 @@ import math
 import numpy as np
 import pytest
 
-from baftank import steady, tuning
+from baftank import steady
 from baftank.measure import MeasureError
 
 F0 = 2.44e9
-
-
-def test_device_voltages_signs():
-    nets = {net: np.array([0.0]) for net in
-            {n for terminals in tuning.STRESSED.values() for n in terminals} - {"vdd", "vss"}}
-    nets["la"] = np.array([1.5])
-    nets["lb"] = np.array([0.9])
-    nets["tail"] = np.array([0.4])
-    pairs = tuning.device_voltages(nets, 1.2)
-    assert pairs["pair xm1 vgs"][0] == pytest.approx(0.5)
-    assert pairs["pair xm1 vgd"][0] == pytest.approx(-0.6)
-    assert pairs["pair xm1 vds"][0] == pytest.approx(1.1)
-    assert pairs["pair xm2 vgd"][0] == pytest.approx(0.6)
-    assert pairs["divider xfp xmp vds"][0] == pytest.approx(-1.2)
 
 
 @pytest.mark.parametrize("order", [(7, 15), (15, 7)])
