@@ -190,3 +190,63 @@ The table lists every finding.
      - Stale comments
      - Both comments corrected.
      - circuits/bank.sp, benches/tuning.sp.
+   * - R4-1
+     - The tail-pushing term, 71% of the estimate at ff_cold, rests on the schematic 10 pF tail capacitor and 20 pF tap decoupling. With 0.3 nH and 0.5 ohm in series with the tail capacitor the pushing went from -11.03 to +15.27 MHz/mA and the estimate from -118.35 to -116.14 dBc/Hz.
+     - Headline figure and trims rest on undrawn parts
+     - Not repaired yet. The tail capacitor, the pull-up and the tap decoupling are to be drawn as leaves, the return loop's inductance computed from the drawn geometry, and the trims set again with the loop in.
+     - Not covered yet (signoff/pending, return_loop).
+   * - R4-2
+     - The model bench placed 2.44 GHz only inside the trimmed steps, where the error is exactly the fraction of the step. On the ss_hot parameters of b711f5b, 35/36 at 0.60 gave 4.62 MHz against the 3.49 reported. The model's pushing came from the pair's capacitance alone, 0.39 to 0.69 of the macro's.
+     - calibrated_freq under-reported
+     - PLACEMENTS_FIX
+     - PLACEMENTS_COVER
+   * - R4-3
+     - The .ic that set the 50 uV seed held la and lb through the operating point, so the coil released about 6.7 uA into the tank: 466, 363 and 593 uV at tt, ss_hot and ff_cold within 0.6 ns of release. The agreement bench's 0.3 V kick started at 2.2 to 2.6 V for the same reason.
+     - Wake-up measured under another start condition
+     - The seed is a 25 ps current pulse across the tank, just before pd falls, whose charge is the tank's capacitance in power-down (from an .ac run in the same deck) times 50 uV. Every kick of a steady run is a charge too. Growth is logged only on half cycles at the carrier's rate.
+     - seed (startup.seed_uv, 45 to 55 uV) at every corner; growth_ns and growth_vd_uv; make reltol at ss_hot. SEED_COVER
+   * - R4-4
+     - The steering functions treat the tail as a current source, while the 10 pF capacitor makes the tail node an RF ground, and the buffer's pushing through the shared reference is left out.
+     - Shares point at the wrong mechanism
+     - Not repaired yet. The steering is to take the tail node's impedance at the carrier and twice the carrier, and the buffer's pushing is to be summed with the tail's.
+     - Not covered yet (signoff/pending, phase_noise_steering).
+   * - R4-5
+     - The boundary bench read 40 to 60 ns after a release, where at ss_hot the amplitude was 0.84 V against 0.75 V later and the frequency 2.3 MHz lower. The tuning rows' 4 ps gear steps read 0.14 to 0.28% below the agreement bench's 2 ps runs.
+     - Step errors and amplitudes read before settling
+     - Every steady run starts from an operating point with pd released and the reference on, kicked near its final swing, and reads the last two 4 ns windows of a 16 ns run. Every frequency figure comes from trapezoidal 4 ps steps. The tuning and boundary codes run in one bench, tuning. Device voltages are read settled there, and over the whole start-up in the start-up bench.
+     - tuning_drift, agreement_drift, phase_noise_drift and model_drift (at most 50 ppm) at every corner; make step-check at ff_cold read 0.031% at code 0 (2.70 GHz) and 0.020% at code 63 against 2 ps. STEADY_COVER
+   * - R4-6
+     - .ci/run took 324 CPU-minutes, about 2.7 hours on two cores against CI's 2 hours. pd_current alone took 43 CPU-minutes.
+     - Nothing could land on a two-core machine
+     - Steady runs from a settled start, 16 ns long, KLU in every macro transient, the start-up at 8 ps steps (no frequency figure, wake-up moved 0.05% at ss_hot), the tail's mismatch samples on operating points only, the phase-noise search starting from the typical running ratio, and pd_current as two short decks. .ci/run prints its CPU time.
+     - CPU_COVER
+   * - R4-7
+     - pd_current's one-period window moved the figure from 1.985 to 1.999 uA when shifted, against 15 nA of margin.
+     - Figure below its resolution
+     - PD_FIX
+     - PD_COVER
+   * - R4-8
+     - tail_settle held the tail node with a source, 16.8 ns at ss_hot, while the model's tail-rise run gave 45.5 ns.
+     - Row tests none of the macro's release conditions
+     - tail_release releases the tail into the pair with the drains at VDD and the 10 pF tail capacitor precharged by the pull-up, and reads the pair's current against its final value read where two windows agree.
+     - tail_settle at every corner (17.9 ns at ss_hot, 14.1 ns at tt in single-bench runs) and in signoff/tail.toml. Two of six ss_cold samples settle in 38.3 and 38.7 ns, which signoff/pending lists.
+   * - R4-9
+     - divider_mismatch misses only at its margin drive, 0.25 V peak per side at 2.8 GHz.
+     - Pending text overstated the miss
+     - The pending row says so and gives the figure at the macro's own drive.
+     - divider_block with 2.6 GHz and 0.5 V peak per side at ss_cold, 6 samples: every sample divides by 4.000 (signoff sim outside CI).
+   * - R4-10
+     - rules.py cut non-rectangular polygons into vertical strips, so a horizontal parallel run was measured piecewise.
+     - A wide-line violation could pass
+     - Each wide part's edges are taken whole, and a run is the stretch over which facing edges of other shapes cover it, however the polygons are cut.
+     - test_rules.py: an L-shaped wide line flat and upright, branched and stepped neighbours and a ring, each at 0.01 um under the space and at the legal space. The figures on the three GDS files are unchanged (0.160 um, Mn.e in the pair).
+   * - R4-11
+     - verilog_spice.py converted the routed Verilog to SPICE by hand.
+     - Own converter where the flow has one
+     - NETLIST_FIX
+     - NETLIST_COVER
+   * - R4-12
+     - layout/core.py, tail.py and bank.py imported each other in a circle.
+     - Maintenance
+     - The kit helpers are in layout/kit.py, which tail.py and bank.py import alone.
+     - The three GDS files were compared polygon by polygon, layer by layer, before and after, and were identical; pair, tail and bank configurations passed.
