@@ -160,6 +160,39 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[mask], time[mask]) / (time[mask][-1] - time[mask][0]))
 
 
+def charge_mean(time, charge, start, stop):
+    """Mean current from start to stop, from the charge that a source has delivered."""
+    if len(time) != len(charge) or len(time) < 2:
+        raise MeasureError("time and charge differ in length or hold too few samples")
+    if not np.all(np.isfinite(charge)):
+        raise MeasureError("the charge holds a value that is not a number")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record "
+                           f"{time[0]:.4g} to {time[-1]:.4g} s")
+    first, last = np.interp([start, stop], time, charge)
+    return float((last - first) / (stop - start))
+
+
+def period_means(time, charge, period, count):
+    """Mean current over each of the last whole periods of the record, oldest first."""
+    end = time[-1]
+    return [charge_mean(time, charge, end - (count - k) * period, end - (count - k - 1) * period)
+            for k in range(count)]
+
+
+def shifted_means(time, charge, period, periods, steps):
+    """Mean currents over a window of whole periods moved back from the record's end.
+
+    Element k is the window that ends k/steps of a period early, for k from 0
+    to steps, so the record must hold one period more than the window.
+    """
+    if periods < 1 or steps < 1:
+        raise MeasureError("the window needs at least one period and one shift")
+    end = time[-1]
+    return [charge_mean(time, charge, end - (periods + k / steps) * period, end - k / steps * period)
+            for k in range(steps + 1)]
+
+
 def worst_voltage(pairs):
     """Largest magnitude over named terminal-pair waveforms, with the pair's name."""
     if not pairs:
