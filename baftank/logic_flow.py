@@ -14,6 +14,7 @@ from pathlib import Path
 
 BUILD = Path("build/logic")
 SLACK_TCL = Path("logic/flow/slack.tcl")
+NETLIST_TCL = Path("logic/flow/netlist.tcl")
 PLATFORM = "ihp-sg13g2"
 NUM_CORES = 3
 
@@ -49,7 +50,7 @@ def stage_dir(kind, design):
 def input_digest():
     """Digest of the RTL and the flow's own files, which the results follow."""
     paths = sorted(Path("logic").glob("*.sv")) + sorted(path for path in Path("logic/flow").iterdir()
-                                                         if path.is_file() and path != SLACK_TCL)
+                                                         if path.is_file() and path not in (SLACK_TCL, NETLIST_TCL))
     digest = hashlib.sha256()
     for path in paths:
         digest.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")

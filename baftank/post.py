@@ -126,23 +126,7 @@ def boundary(folder):
     report("step_error_lsb", max(abs(error) for error in errors.values()))
 
 
-# =============================================================================
-# Power-down
-# =============================================================================
-
-REF_PERIOD = 31.25e-9
-
-
-def pd_current(folder):
-    """Supply current averaged over the last whole ref_clk period, which the logic's clock gate sees."""
-    time, wave = measure.read_wrdata(os.path.join(folder, "pd_current.txt"), ["isup", "iref", "ipins"])
-    start, stop = time[-1] - REF_PERIOD, time[-1]
-    report("i_pd_ua", measure.average(time, wave["isup"], start, stop) * 1e6)
-    report("i_pd_iref_ua", measure.average(time, wave["iref"], start, stop) * 1e6)
-    report("i_pd_logic_pins_ua", measure.average(time, wave["ipins"], start, stop) * 1e6)
-
-
-BENCHES = {"startup": startup, "tuning": tuning, "boundary": boundary, "pd_current": pd_current}
+BENCHES = {"startup": startup, "tuning": tuning, "boundary": boundary}
 
 
 def main(argv):
