@@ -383,3 +383,32 @@ cause and the fix.
      - bash's times ran inside a pipeline's subshell, which has no children.
      - times writes to a file from the script's own shell, and awk reads
        the file.
+   * - pd_current
+     - Averages of the sampled supply current moved by several nA with the
+       time step (997.7 to 1003.5 nA for the logic).
+     - Nearly half of the logic's current is charge at the ref_clk edges,
+       whose spikes fall between saved samples.
+     - Each source's current is integrated on a 1 pF capacitor inside
+       ngspice, and the bench reads charge differences over whole periods.
+   * - pd_current
+     - The logic's current moved by 13 nA between reltol 1e-4 and 1e-5.
+     - ngspice's default charge tolerance of 10 fC is near the 14 fC that
+       the logic draws each ref_clk period.
+     - chgtol of 1e-18 in the logic deck. The two tolerances then agree
+       within 0.5 nA.
+   * - pd_current
+     - An operating point with the search block's footer open settled in
+       another state, 546 nA against 553 nA from a start with its ground at
+       vss.
+     - The floating ground of the search block has no single DC solution.
+     - The logic deck starts the ground at vss and lets it rise for 6 us
+       with the clock stopped, and refuses a log in which the operating
+       point fell back to a transient start.
+   * - pd_current
+     - Settled and with every pin counted, pd_current read 2.0077 uA at
+       ff_hot against 2 uA.
+     - The last cut read the logic 90 to 120 ns after pd, while the search
+       block's ground was still near 0.1 V, and its one-period window read
+       the sampled current. The single 20 um footer leaked about 0.05 uA.
+     - The footer is a stack of two 40 um devices, with the same
+       on-resistance. pd_current then read 1.9746 uA.
