@@ -11,41 +11,71 @@ import numpy as np
 from baftank import measure, spice
 from baftank.measure import MeasureError
 
-F_REF = 2.44e9
-IREF = 50e-6
-SEED = 50e-6
+F_REF          = 2.44e9
+IREF           = 50e-6
+SEED           = 50e-6
 
 # Block runs
-COIL_BLOCK = ("xcoil", "rfeeda", "rfeedb")
-BANK_BLOCK = ("xbank",)
-TAIL_BLOCK = ("xtail", "xtcap0", "xtcap1", "xpdn", "xpdp", "xtpu", "cwtail", "cwiref")
-PAIR_BLOCK = ("xpair", "xtcap0", "xtcap1", "xpdn", "xpdp", "xtpu", "cwtail")
-LOAD_BLOCK = ("xbuf", "xdiv", "xtail", "cfeeda", "cfeedb", "cfeedab", "cwirea", "cwireb")
+COIL_BLOCK     = ("xcoil", "rfeeda", "rfeedb")
+BANK_BLOCK     = ("xbank",)
+TAIL_BLOCK     = ("xtail", "xtcap0", "xtcap1", "xpdn", "xpdp", "xtpu", "cwtail", "cwiref")
+PAIR_BLOCK     = ("xpair", "xtcap0", "xtcap1", "xpdn", "xpdp", "xtpu", "cwtail")
+LOAD_BLOCK     = ("xbuf", "xdiv", "xtail", "cfeeda", "cfeedb", "cfeedab", "cwirea", "cwireb")
+DECOUPLING     = ("xdec0", "xdec1", "xdec2", "xdec3")
 
-# Sine drive and oscillation
-SMALL_SIGNAL = 0.02
+# Supply network of the macro benches, board to bond wire
+DRIVE          = os.path.join(spice.ROOT, "benches", "macro_drive.sp")
+BOARD          = ("vsup", "rsup", "cboard", "rbesr", "lbond", "rbond")
+
+# Sine drives
+SMALL_SIGNAL   = 0.02
 LOAD_AMPLITUDE = 0.9
-CYCLES = 8
-DRIVE_TIME = 5e-9
-OSCILLATION = 12e-9
-SETTLED = 6e-9
-KICK = 0.3
-TAIL_SWEEP = (0.15, 0.65, 0.05)
-BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-SETTLE_RUN = 60e-9
-RELEASE = 2e-9
-TAIL_NODE = 0.35
-WAKE_SETTING = 4
+SWING_LEVELS   = (0.6, 0.9, 1.2)
+SWING_CODE     = 32
+CYCLES         = 8
+DRIVE_TIME     = 5e-9
 
-NAMES = (["l_coil", "c_coil", "g_coil", "c_bank", "g_bank"]
-         + [f"c_bit{k}" for k in range(6)] + [f"g_bit{k}" for k in range(6)]
-         + ["c_load", "g_load"] + [f"i_tail{k}" for k in range(8)] + [f"c_pair{k}" for k in range(8)]
-         + ["t_wake"])
+# Oscillation at the first and last code of each tail setting
+OSCILLATION    = 20e-9
+WINDOW         = 4e-9
+DRIFT_LIMIT    = 50
+START_SWING    = 0.85
+PAIR_GUESS     = 150e-15
+TAIL_SWEEP     = (0.05, 1.0, 0.05)
+
+# Bank bits and wake-up
+BANK_CODES     = (0, 1, 2, 4, 8, 16, 32, 63)
+SETTLE_RUN     = 60e-9
+RELEASE        = 2e-9
+TAIL_NODE      = 0.35
+WAKE_SETTING   = 4
+
+# Parameters, with the first and last code of each tail setting
+SETTINGS = range(8)
+ENDS     = (0, 7)
+NAMES    = (["l_coil", "c_coil", "g_coil", "c_bank", "g_bank"]
+            + [f"c_bit{k}" for k in range(6)] + [f"g_bit{k}" for k in range(6)]
+            + ["c_load", "g_load"]
+            + [f"{name}{setting}" for name in ("i_tail", "c_first", "c_last") for setting in SETTINGS]
+            + ["t_wake"])
 
 
 def supplies(reference=True):
     lines = ["vsup  vdd  0    {vdd}", "vvss  vss  0    0"]
     return lines + ["iiref vdd  iref 50u"] if reference else lines
+
+
+def board_supply():
+    """The macro benches' supply from the board through the bond wire, and an ideal vss."""
+    if not os.path.isfile(DRIVE):
+        raise MeasureError(f"{DRIVE}: missing")
+    with open(DRIVE) as handle:
+        found = {line.split()[0].lower(): line.strip() for line in handle if line.split()[:1]
+                 and line.split()[0].lower() in BOARD}
+    missing = [name for name in BOARD if name not in found]
+    if missing:
+        raise MeasureError(f"{DRIVE}: no {', '.join(missing)} in the supply network")
+    return [found[name] for name in BOARD] + ["vvss  vss  0    0"]
 
 
 def sine_drive():
@@ -55,26 +85,30 @@ def sine_drive():
             "vlb   lb   0    dc {vdd} sin({vdd} {-amp/2} {freq})"]
 
 
-def drive_control(runs, prefix):
+def drive_control(runs, prefix, tail=True):
     """Control lines for one sine-drive transient per run of parameter settings."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save i(vla) i(vlb) v(tail)"]
+    probes = "i(vla) i(vlb) v(tail)" if tail else "i(vla) i(vlb)"
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {probes}"]
     for index, settings in enumerate(runs):
         lines += [f"alterparam {name}={value:.6g}" for name, value in settings.items()]
-        lines += ["reset", f"tran 2p {DRIVE_TIME:.3e} 0 2p",
-                  "let ila = -i(vla)", "let ilb = -i(vlb)", "let vtail = v(tail)",
-                  f"wrdata {prefix}_{index}.txt ila ilb vtail"]
+        lines += ["reset"] + spice.transient(DRIVE_TIME) + ["let ila = -i(vla)", "let ilb = -i(vlb)"]
+        if tail:
+            lines += ["let vtail = v(tail)", f"wrdata {prefix}_{index}.txt ila ilb vtail"]
+        else:
+            lines += [f"wrdata {prefix}_{index}.txt ila ilb"]
     return lines + [".endc"]
 
 
-def read_drive(folder, prefix, index, amp, freq):
-    """Differential admittance and the mean tail voltage of one sine-drive run."""
-    time, wave = measure.read_wrdata(os.path.join(folder, f"{prefix}_{index}.txt"), ["ila", "ilb", "vtail"])
+def read_drive(folder, prefix, index, amp, freq, tail=True):
+    """Differential admittance of one sine-drive run, and the mean tail voltage if probed."""
+    names = ["ila", "ilb", "vtail"] if tail else ["ila", "ilb"]
+    time, wave = measure.read_wrdata(os.path.join(folder, f"{prefix}_{index}.txt"), names)
     differential = (wave["ila"] - wave["ilb"]) / 2
     g, c = measure.fundamental_admittance(time, differential, amp, freq, CYCLES)
+    if not tail:
+        return g, c, None
     span = CYCLES / freq
-    tail = measure.average(time, wave["vtail"], time[-1] - span, time[-1])
-    return g, c, tail
+    return g, c, measure.average(time, wave["vtail"], time[-1] - span, time[-1])
 
 
 # =============================================================================
@@ -137,22 +171,83 @@ def bank(folder):
 
 
 # =============================================================================
-# Loads
+# Loads and the bank under the tank's swing
 # =============================================================================
 
-def loads(folder, frequency):
-    """Buffer, divider and tank wiring under the tank's swing."""
+def loads(folder):
+    """Buffer, divider and tank wiring under a sine drive at each of SWING_LEVELS."""
     lines = spice.corner_preamble() + spice.macro_body(keep=LOAD_BLOCK) + supplies() + spice.code_sources(32)
     lines += ["vpd   pd   0    0", f"vtail tail 0    {TAIL_NODE}",
               "clop  lo_p 0    100f", "clon  lo_n 0    100f", "cdiv  div4 0    20f"]
-    lines += sine_drive() + drive_control([{"amp": LOAD_AMPLITUDE, "freq": frequency}], "load")
+    lines += sine_drive() + drive_control([{"amp": amp, "freq": F_REF} for amp in SWING_LEVELS], "load")
     spice.run(folder, "load", "buffer and divider under a sine drive", lines)
-    g, c, _ = read_drive(folder, "load", 0, LOAD_AMPLITUDE, frequency)
-    return {"c_load": c, "g_load": g}
+    found = []
+    for index, amp in enumerate(SWING_LEVELS):
+        g, c, _ = read_drive(folder, "load", index, amp, F_REF)
+        found.append((c, g))
+    return found
+
+
+def bank_swing(folder):
+    """Large-signal bank capacitance over its small-signal value at each of SWING_LEVELS.
+
+    Both come from sine drives at the same step, so that the integration's
+    own capacitance error, about 0.2 fF on the bank, cancels.
+    """
+    levels = (SMALL_SIGNAL,) + SWING_LEVELS
+    lines = spice.corner_preamble() + spice.macro_body(keep=BANK_BLOCK) + supplies(reference=False)
+    lines += spice.code_sources(SWING_CODE) + ["vpd   pd   0    0"] + sine_drive()
+    lines += drive_control([{"amp": amp, "freq": F_REF} for amp in levels], "swing", tail=False)
+    spice.run(folder, "swing", "bank under a sine drive", lines)
+    small, *large = (read_drive(folder, "swing", index, amp, F_REF, tail=False)[1]
+                     for index, amp in enumerate(levels))
+    return [c - small for c in large]
+
+
+def along(levels, values, amplitude):
+    """Piecewise-linear in amplitude through the levels, carried on straight beyond the ends."""
+    index = min(max(int(np.searchsorted(levels, amplitude)), 1), len(levels) - 1)
+    low, high = levels[index - 1], levels[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (amplitude - low) / (high - low)
+
+
+def common_mode(folder, codes):
+    """Capacitance and conductance from each tank side to vss, bank and loads, both sides together.
+
+    Taken at twice F_REF, where the pair's common-mode current flows. The
+    bank's moves by up to 10 fF between neighbouring codes (31 to 32), which
+    moves a step by about 0.02 LSB, so it is taken at every code. The loads'
+    does not follow the code and is taken once.
+    """
+    frequency = 2 * F_REF
+    omega = 2 * math.pi * frequency
+    probe = ["lbias_a vdd la 1", "lbias_b vdd lb 1", "icm_a 0 la dc 0 ac 0.5", "icm_b 0 lb dc 0 ac 0.5",
+             ".control", "set num_threads=1"]
+    measure_lines = [f"ac lin 1 {frequency:.6e} {frequency:.6e}", "let yr = real(0.5/v(la))",
+                     "let yi = imag(0.5/v(la))", "print yr yi"]
+
+    def side(text, count):
+        real = spice.values(text, "yr", count)
+        imaginary = spice.values(text, "yi", count)
+        return [((yi + 1 / (omega * 1.0)) / omega, yr) for yr, yi in zip(real, imaginary)]
+
+    lines = spice.corner_preamble() + spice.macro_body(keep=BANK_BLOCK) + supplies(reference=False)
+    lines += spice.code_sources(0) + ["vpd   pd   0    0"] + probe
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset"] + measure_lines
+    text = spice.run(folder, "common_bank", "bank moved together at twice 2.44 GHz", lines + [".endc"])
+    bank_side = side(text, len(codes))
+
+    lines = spice.corner_preamble() + spice.macro_body(keep=LOAD_BLOCK) + supplies() + spice.code_sources(32)
+    lines += ["vpd   pd   0    0", f"vtail tail 0    {TAIL_NODE}",
+              "clop  lo_p 0    100f", "clon  lo_n 0    100f", "cdiv  div4 0    20f"] + probe + measure_lines
+    text = spice.run(folder, "common_load", "loads moved together at twice 2.44 GHz", lines + [".endc"])
+    [(load_c, load_g)] = side(text, 1)
+    return {code: (c + load_c, g + load_g) for code, (c, g) in zip(codes, bank_side)}
 
 
 # =============================================================================
-# Pair at each tail setting
+# Pair at the ends of each tail setting
 # =============================================================================
 
 def tail_currents(folder):
@@ -160,50 +255,72 @@ def tail_currents(folder):
     lines = spice.corner_preamble() + spice.macro_body(keep=("xtail",)) + supplies() + spice.code_sources(0)
     lines += ["vpd   pd   0    0", f"vtail tail 0    {TAIL_NODE}", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames"]
-    for setting in range(8):
+    for setting in SETTINGS:
         lines += [f"alterparam code={8 * setting}", "reset", "dc vtail {:.3f} {:.3f} {:.3f}".format(*TAIL_SWEEP),
                   "let itail = -i(vtail)", f"wrdata tail_dc_{setting}.txt itail"]
     lines += [".endc"]
     spice.run(folder, "tail_dc", "tail current at each code[5:3]", lines)
     currents = []
-    for setting in range(8):
+    for setting in SETTINGS:
         voltages, wave = measure.read_wrdata(os.path.join(folder, f"tail_dc_{setting}.txt"), ["itail"])
         currents.append(wave["itail"])
     if not all(np.all(later > earlier) for earlier, later in zip(currents, currents[1:])):
         raise MeasureError("the tail current does not rise with code[5:3]")
+    if np.any(currents[0] <= 0):
+        raise MeasureError("the tail sinks no current across its sweep")
     return voltages, currents
 
 
-def pair(folder, rest, voltages, currents):
-    """Pair and coil oscillating at each tail setting, the rest of the tank ideal.
+def pair(folder, code, rest, common, voltages, current):
+    """Pair and coil oscillating at one code, the rest of the tank ideal.
 
-    The tail is held at its setting's current by a sink, and the bank and
-    loads at the setting's middle code by a capacitor and a resistor. The
-    pair's capacitance then carries the harmonics' share of the frequency,
-    which a sine drive leaves out (about 4 fF at tt).
+    The tail is its setting's DC curve. The bank and loads at this code are a
+    capacitor and a resistor across the tank, and their common mode a
+    capacitor and a resistor on each side, whose differential share is taken
+    off the first two. The pair's current at twice the carrier flows in that
+    common mode and returns through the tap decoupling and the bond wire, and
+    all three set how far the frequency moves with the tail current and the
+    amplitude. Returns frequency, amplitude, tail current and drift in ppm.
     """
-    index = int(np.argmin(np.abs(voltages - TAIL_NODE)))
-    lines = spice.corner_preamble() + spice.macro_body(keep=PAIR_BLOCK + COIL_BLOCK) + supplies(reference=False)
-    lines += ["vpd   pd   0    0", ".param itail=2m crest=0.7p rrest=10k", "itail tail 0    {itail}",
-              "crest la   lb   {crest}", "rrest la   lb   {rrest}",
-              f".ic v(la)={{vdd+{KICK / 2}}} v(lb)={{vdd-{KICK / 2}}}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(la) v(lb) v(tail)"]
-    for setting in range(8):
-        capacitance, conductance = rest[setting]
-        lines += [f"alterparam itail={currents[setting][index]:.6e}", f"alterparam crest={capacitance:.6e}",
-                  f"alterparam rrest={1 / conductance:.6e}", "reset", f"tran 2p {OSCILLATION:.3e} 0 2p",
-                  "let vd = v(la) - v(lb)", "let vtail = v(tail)", f"wrdata oscillation_{setting}.txt vd vtail"]
-    lines += [".endc"]
-    spice.run(folder, "oscillation", "pair and coil oscillating at each tail setting", lines)
-    table = {}
-    start = OSCILLATION - SETTLED
-    for setting in range(8):
-        time, wave = measure.read_wrdata(os.path.join(folder, f"oscillation_{setting}.txt"), ["vd", "vtail"])
-        frequency = measure.frequency(time, wave["vd"], start, OSCILLATION)
-        amplitude = measure.settled_amplitude(time, wave["vd"], start, OSCILLATION)
-        tail = measure.average(time, wave["vtail"], start, OSCILLATION)
-        table[setting] = (frequency, amplitude, float(np.interp(tail, voltages, currents[setting])))
-    return table
+    capacitance, conductance = rest
+    side_c, side_g = common
+    curve = ", ".join(f"{voltage:.4f}, {amps:.6e}" for voltage, amps in zip(voltages, current))
+    lines = spice.corner_preamble() + spice.macro_body(keep=PAIR_BLOCK + COIL_BLOCK + DECOUPLING) + board_supply()
+    lines += ["vpd   pd   0    0",
+              f"btail tail 0    i = pwl(v(tail), 0, 0, {curve})",
+              f"crest la   lb   {capacitance - side_c / 2:.6e}",
+              f"rrest la   lb   {1 / (conductance - side_g / 2):.6e}",
+              f"ccm_a la   vss  {side_c:.6e}",
+              f"ccm_b lb   vss  {side_c:.6e}",
+              f"rcm_a la   vss  {1 / side_g:.6e}",
+              f"rcm_b lb   vss  {1 / side_g:.6e}"]
+
+    # Charge for about START_SWING across the tank. It enters as a current
+    # pulse, so the coil carries no current at the operating point.
+    lines += [spice.kick("la", "lb", START_SWING * (capacitance + PAIR_GUESS))]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(la) v(lb) v(tail)"]
+    lines += spice.transient(OSCILLATION)
+    lines += ["let vd = v(la) - v(lb)", "let vtail = v(tail)", f"wrdata oscillation_{code}.txt vd vtail", ".endc"]
+    spice.run(folder, f"oscillation_{code}", f"pair and coil oscillating at code {code}", lines)
+
+    time, wave = measure.read_wrdata(os.path.join(folder, f"oscillation_{code}.txt"), ["vd", "vtail"])
+    start = OSCILLATION - WINDOW
+    frequency, drift = measure.settled_frequency(time, wave["vd"], OSCILLATION, WINDOW)
+    amplitude = measure.settled_amplitude(time, wave["vd"], start, OSCILLATION)
+    tail = measure.average(time, wave["vtail"], start, OSCILLATION)
+    return frequency, amplitude, float(np.interp(tail, voltages, current)), drift
+
+
+def settled(drifts, limit=DRIFT_LIMIT):
+    """Largest drift magnitude in ppm and its code; fails above the limit."""
+    if not drifts:
+        raise MeasureError("no oscillation runs")
+    code = max(drifts, key=lambda key: abs(drifts[key]))
+    worst = abs(drifts[code])
+    if not worst <= limit:
+        raise MeasureError(f"code {code} drifts {drifts[code]:.1f} ppm between the last two windows, "
+                           f"more than {limit} ppm, so its frequency has not settled")
+    return worst, code
 
 
 def small_signal(folder, current, frequency):
@@ -242,9 +359,22 @@ def tail_rise(folder):
 # All parameters
 # =============================================================================
 
-def tank_frequency(values, code, pair_capacitance):
-    """f = 1 / (2 pi sqrt(L C)) and C, as the model computes them."""
-    total = values["c_coil"] + values["c_bank"] + values["c_load"] + pair_capacitance
+def swing_capacitance(values, code):
+    """Pair and large-signal excess, from the setting's first to its last code in a line."""
+    setting, place = code >> 3, (code & 7) / 7
+    first, last = values[f"c_first{setting}"], values[f"c_last{setting}"]
+    return first + (last - first) * place
+
+
+def tank_frequency(values, code, swing=None):
+    """f = 1 / (2 pi sqrt(L C)) and C, as the model computes them at the reference current.
+
+    swing stands in for the pair's and the large-signal terms while they
+    are still being measured.
+    """
+    if swing is None:
+        swing = swing_capacitance(values, code)
+    total = values["c_coil"] + values["c_bank"] + values["c_load"] + swing
     total += sum(values[f"c_bit{k}"] for k in range(6) if code >> k & 1)
     return 1 / (2 * math.pi * math.sqrt(values["l_coil"] * total)), total
 
@@ -262,37 +392,52 @@ def extract(folder, log=print):
     bank_values, additivity = bank(folder)
     values.update(bank_values)
     log(f"model_bank_sum_error_ff = {additivity * 1e15:.3f}")
-    guess = tank_frequency({**values, "c_load": 0.0}, 32, 150e-15)[0]
-    values.update(loads(folder, guess))
 
-    # Pair in oscillation, with the bank and loads at each setting's middle code
+    # Loads and the bank's large-signal excess against amplitude
+    levels = list(SWING_LEVELS)
+    load_c, load_g = zip(*loads(folder))
+    reference = levels.index(LOAD_AMPLITUDE)
+    values["c_load"], values["g_load"] = load_c[reference], load_g[reference]
+    excess = bank_swing(folder)
+
+    # Pair in oscillation at the first and last code of every setting
     voltages, currents = tail_currents(folder)
-    rest = {}
-    for setting in range(8):
-        code = 8 * setting + 4
-        frequency, total = tank_frequency(values, code, 150e-15)
+    codes = [8 * setting + end for setting in SETTINGS for end in ENDS]
+    common = common_mode(folder, codes)
+    found, drifts = {}, {}
+    for code in codes:
+        frequency, total = tank_frequency(values, code, PAIR_GUESS)
         coil_load = values["g_coil"] * (F_REF / frequency) ** 2
-        rest[setting] = (total - values["c_coil"] - 150e-15, tank_load(values, code, frequency) - coil_load)
-    table = pair(folder, rest, voltages, currents)
-    amplitudes = {}
-    for setting in range(8):
-        frequency, amplitude, current = table[setting]
+        rest = (total - values["c_coil"] - PAIR_GUESS, tank_load(values, code, frequency) - coil_load)
+        frequency, amplitude, current, drift = pair(folder, code, rest, common[code], voltages, currents[code >> 3])
+
+        # Loads and bank at this amplitude, beyond what the ideal rest held
         total = 1 / ((2 * math.pi * frequency) ** 2 * values["l_coil"])
-        values[f"c_pair{setting}"] = total - values["c_coil"] - rest[setting][0]
-        values[f"i_tail{setting}"] = current
-        amplitudes[setting] = amplitude
-        log(f"model_pair_amplitude_{setting}_v = {amplitude:.4f}")
+        large = along(levels, load_c, amplitude) - values["c_load"] + along(levels, excess, amplitude)
+        found[code] = (total - values["c_coil"] - rest[0] + large, amplitude, current)
+        drifts[code] = drift
+        log(f"model_amplitude_code{code}_v = {amplitude:.4f}")
+        log(f"model_drift_code{code}_ppm = {drift:.2f}")
+    worst, code = settled(drifts)
+    log(f"model_drift_ppm = {worst:.2f}")
+    log(f"note: the largest drift between the last two windows is at code {code}")
+    for setting in SETTINGS:
+        first, last = (found[8 * setting + end] for end in ENDS)
+        values[f"c_first{setting}"], values[f"c_last{setting}"] = first[0], last[0]
+        values[f"i_tail{setting}"] = (first[2] + last[2]) / 2
 
     # Growth from the seed once the tail has settled. The seed's decay while
     # the tail is still off, and growth during its rise, are left out.
     code = 8 * WAKE_SETTING + 4
-    frequency, total = tank_frequency(values, code, values[f"c_pair{WAKE_SETTING}"])
+    frequency, total = tank_frequency(values, code)
     small = small_signal(folder, values[f"i_tail{WAKE_SETTING}"], frequency)
     rate = -(small + tank_load(values, code, frequency)) / total
     if rate <= 0:
         raise MeasureError("the pair's small-signal conductance does not overcome the tank's load")
     rise = tail_rise(folder)
-    values["t_wake"] = rise + math.log(0.8 * amplitudes[WAKE_SETTING] / SEED) / rate
+    first, last = (found[8 * WAKE_SETTING + end][1] for end in ENDS)
+    amplitude = first + (last - first) * (code & 7) / 7
+    values["t_wake"] = rise + math.log(0.8 * amplitude / SEED) / rate
     log(f"model_tail_rise_ns = {rise * 1e9:.3f}")
 
     missing = [name for name in NAMES if name not in values]

@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 
-from baftank import logic_sim
+from baftank import logic_sim, measure
 from baftank.measure import MeasureError
 from baftank.spice import NUMBER, ROOT
 
@@ -20,14 +20,15 @@ def simulate(folder, name, sources, params, plusargs=()):
     for path in list(sources) + [params]:
         if not os.path.isfile(path):
             raise MeasureError(f"{path}: missing")
-    binary = os.path.join(folder, f"{name}.vvp")
+    binary = os.path.abspath(os.path.join(folder, f"{name}.vvp"))
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as output:
         compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + list(sources),
                                   stdout=output, stderr=subprocess.STDOUT, check=False)
         if compiled.returncode != 0:
             raise MeasureError(f"{log}: iverilog exited with {compiled.returncode}")
-        ran = subprocess.run(["vvp", "-n", binary, f"+model_params={params}"] + list(plusargs), cwd=folder,
+        ran = subprocess.run(["vvp", "-n", binary, f"+model_params={os.path.abspath(params)}"] + list(plusargs),
+                             cwd=folder,
                              stdout=output, stderr=subprocess.STDOUT, check=False)
     with open(log) as handle:
         text = handle.read()
@@ -58,7 +59,7 @@ def code_table(folder, params):
     with open(os.path.join(folder, "frequency.csv"), "w") as handle:
         handle.write("code,f_hz,amplitude_v\n")
         for code in range(64):
-            handle.write(f"{code},{rows[code][0]:.6e},{rows[code][1]:.5f}\n")
+            handle.write(f"{code},{rows[code][0]:.9e},{rows[code][1]:.5f}\n")
     return rows
 
 
@@ -68,11 +69,64 @@ def frequencies(folder, params, codes):
 
 
 # =============================================================================
+# Steps at the tail boundaries
+# =============================================================================
+
+BOUNDARIES = (7, 15, 31, 47)
+STEP_CODES = (7, 8, 15, 16, 31, 32, 47, 48)
+
+
+def boundary_steps(frequencies):
+    """Steps 7/8, 15/16, 31/32 and 47/48 in LSB, from the frequencies at STEP_CODES.
+
+    A step is measured as measure.step_errors measures the macro's, in 1/f^2
+    against the mean step from code 7 to code 48, and given as its size, so
+    an exact LSB is 1.
+    """
+    missing = [code for code in STEP_CODES if code not in frequencies]
+    if missing:
+        raise MeasureError(f"no frequency at code {', '.join(str(code) for code in missing)}")
+    errors = measure.step_errors({code: frequencies[code] for code in STEP_CODES}, BOUNDARIES)
+    return {code: 1 + error for code, error in errors.items()}
+
+
+def step_sizes(folder, params):
+    """The model's boundary steps in LSB, from one code-table run in folder."""
+    return boundary_steps(frequencies(folder, params, STEP_CODES))
+
+
+# =============================================================================
 # Calibration by the band-select logic
 # =============================================================================
 
 CAL_BENCH = os.path.join(ROOT, "benches", "model_cal.sv")
-CALIBRATIONS = 16
+
+# Targets are placed inside the steps that carry the bank's trims, and inside
+# the largest ordinary steps, where the count's one-count error decides
+# between two codes near the middle of the step.
+TRIMMED = (15, 31, 47)
+ORDINARY = 4
+COARSE = (0.1, 0.3, 0.5, 0.7, 0.9)
+FINE = tuple(round(0.40 + 0.02 * step, 2) for step in range(11))
+
+
+def largest_steps(frequencies, count=ORDINARY):
+    """Lower codes of the largest steps in 1/f^2, leaving out the tail boundaries."""
+    if sorted(frequencies) != list(range(64)):
+        raise MeasureError(f"the code table has {len(frequencies)} of 64 codes")
+    inverse = {code: frequencies[code] ** -2 for code in frequencies}
+    ordinary = [code for code in range(63) if code % 8 != 7]
+    return sorted(ordinary, key=lambda code: inverse[code + 1] - inverse[code], reverse=True)[:count]
+
+
+def placements(frequencies, count=ORDINARY):
+    """Name, lower code and fraction of every target placement."""
+    found = [(f"step{low}_{round(100 * fraction):02d}", low, fraction)
+             for low in TRIMMED for fraction in COARSE]
+    for low in largest_steps(frequencies, count):
+        found += [(f"step{low}_{round(100 * fraction):02d}", low, fraction)
+                  for fraction in sorted(set(COARSE) | set(FINE))]
+    return found
 
 
 def logic_sources():
@@ -82,7 +136,7 @@ def logic_sources():
         raise MeasureError(str(error)) from error
 
 
-def parse_calibrations(text, expected=CALIBRATIONS):
+def parse_calibrations(text, expected):
     """Final code and error of every calibration in the model_cal log."""
     found = {}
     for line in text.splitlines():
@@ -98,6 +152,11 @@ def parse_calibrations(text, expected=CALIBRATIONS):
     return found
 
 
-def calibrate(folder, params):
-    text = simulate(folder, "model_cal", [CAL_BENCH, MODEL] + logic_sources(), params)
-    return parse_calibrations(text)
+def calibrate(folder, params, where):
+    """Calibrations with the model's own band and with the target at each placement."""
+    path = os.path.abspath(os.path.join(folder, "placements.txt"))
+    with open(path, "w") as handle:
+        for name, low, fraction in where:
+            handle.write(f"{name} {low} {fraction:.4f}\n")
+    text = simulate(folder, "model_cal", [CAL_BENCH, MODEL] + logic_sources(), params, [f"+placements={path}"])
+    return parse_calibrations(text, len(where) + 1)

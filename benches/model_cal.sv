@@ -56,6 +56,10 @@ module model_cal;
       else above = middle;
     end
     model.c_offset = 0.0;
+    if (point - TARGET_HZ > 1e3 || TARGET_HZ - point > 1e3) begin
+      $display("model error: no offset within 400 fF places the target in step %0d", low);
+      $fatal(1);
+    end
     return 0.5 * (below + above);
   endfunction
 
@@ -92,16 +96,40 @@ module model_cal;
     end
   endtask
 
+  // ===========================================================================
+  // Placements
+  // ===========================================================================
+
+  // One line per calibration: name, code low and fraction. The target is put
+  // at that fraction of the step from low to low + 1 before the search.
+  string          path;
+  integer         file, found;
+  reg [8*32-1:0]  label;
+  int             low;
+  real            fraction;
+
   initial begin
-    string name;
     #1;
-    calibrate("own", 0.0);
-    for (int boundary = 15; boundary < 48; boundary += 16) begin
-      for (int tenth = 1; tenth < 10; tenth += 2) begin
-        name = $sformatf("step%0d_%0d", boundary, tenth);
-        calibrate(name, offset_at(boundary, tenth / 10.0));
-      end
+    if (!$value$plusargs("placements=%s", path)) begin
+      $display("model error: no +placements=PATH");
+      $fatal(1);
     end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("model error: placement file not found");
+      $fatal(1);
+    end
+    calibrate("own", 0.0);
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%s %d %f\n", label, low, fraction);
+      if (found == -1) break;
+      if (found != 3 || low < 0 || low > 62 || fraction < 0.0 || fraction > 1.0) begin
+        $display("model error: garbled placement line");
+        $fatal(1);
+      end
+      calibrate($sformatf("%0s", label), offset_at(low, fraction));
+    end
+    $fclose(file);
     $display("calibrations done");
     $finish;
   end

@@ -32,7 +32,7 @@ module model_codes;
       start = $realtime;
       repeat (CYCLES) @(posedge lo_p);
       stop = $realtime;
-      $display("code %0d f_hz %.6e amplitude_v %.5f", value, CYCLES / ((stop - start) * 1e-15),
+      $display("code %0d f_hz %.9e amplitude_v %.5f", value, CYCLES / ((stop - start) * 1e-15),
                model.amplitude(value));
     end
     $finish;

@@ -6,6 +6,7 @@
 import math
 import os
 
+import numpy as np
 import pytest
 
 from baftank import agreement, model_bench, model_params, model_sim
@@ -25,18 +26,51 @@ def read_params(path):
     return values
 
 
+def write_params(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value:.9e}\n")
+    return str(path)
+
+
+def synthetic():
+    """Round-number parameters whose frequencies are worked out by hand below."""
+    values = {"l_coil": 4e-9, "c_coil": 10e-15, "g_coil": 1.5e-3, "c_bank": 700e-15, "g_bank": 50e-6,
+              "c_load": 30e-15, "g_load": 60e-6, "t_wake": 15e-9}
+    values.update({f"c_bit{k}": 5e-15 * 2 ** k for k in range(6)})
+    values.update({f"g_bit{k}": 2e-6 * 2 ** k for k in range(6)})
+    values.update({f"i_tail{s}": 1.9e-3 + 0.1e-3 * s for s in range(8)})
+    values.update({f"c_first{s}": 150e-15 + 1e-15 * s for s in range(8)})
+    values.update({f"c_last{s}": 150e-15 - 2e-15 + 1e-15 * s for s in range(8)})
+    return values
+
+
+def by_hand(code):
+    """f of the synthetic set: the swing term runs from c_first to c_last across the setting."""
+    setting, place = code >> 3, (code & 7) / 7
+    swing = 150e-15 + 1e-15 * setting - 2e-15 * place
+    total = 10e-15 + 700e-15 + 5e-15 * code + 30e-15 + swing
+    return 1 / (2 * math.pi * math.sqrt(4e-9 * total))
+
+
 # =============================================================================
 # Equations
 # =============================================================================
 
 def test_tank_frequency_known_answer():
-    values = {"l_coil": 1e-9, "c_coil": 0.1e-12, "c_bank": 0.5e-12, "c_load": 0.2e-12}
-    values.update({f"c_bit{k}": 1e-15 * 2 ** k for k in range(6)})
-    frequency, total = model_params.tank_frequency(values, 0, 0.2e-12)
-    assert total == pytest.approx(1e-12)
-    assert frequency == pytest.approx(5.0329212e9, rel=1e-6)
-    _, with_bits = model_params.tank_frequency(values, 0b100001, 0.2e-12)
-    assert with_bits - total == pytest.approx(33e-15)
+    values = synthetic()
+    for code in (0, 7, 8, 12, 63):
+        frequency, _ = model_params.tank_frequency(values, code)
+        assert frequency == pytest.approx(by_hand(code), rel=1e-12)
+    _, total = model_params.tank_frequency(values, 0, 200e-15)
+    assert total == pytest.approx(940e-15)
+
+
+def test_swing_runs_from_first_to_last_code():
+    values = synthetic()
+    assert model_params.swing_capacitance(values, 8) == pytest.approx(151e-15)
+    assert model_params.swing_capacitance(values, 15) == pytest.approx(149e-15)
+    assert model_params.swing_capacitance(values, 11) == pytest.approx(151e-15 - 2e-15 * 3 / 7)
 
 
 def test_tank_load_scales_coil_loss():
@@ -45,35 +79,166 @@ def test_tank_load_scales_coil_loss():
     assert model_params.tank_load(values, 0, 2 * model_params.F_REF) == pytest.approx(0.25e-3)
 
 
+def test_along_interpolates_and_extends():
+    levels, values = [0.6, 0.9, 1.2], [3.0, 1.0, 2.0]
+    assert model_params.along(levels, values, 0.75) == pytest.approx(2.0)
+    assert model_params.along(levels, values, 1.05) == pytest.approx(1.5)
+    assert model_params.along(levels, values, 0.3) == pytest.approx(5.0)
+    assert model_params.along(levels, values, 1.5) == pytest.approx(3.0)
+
+
+def test_names_cover_the_model():
+    assert len(model_params.NAMES) == len(set(model_params.NAMES)) == 44
+    assert {"c_first0", "c_last7", "i_tail7", "c_load", "g_load"} <= set(model_params.NAMES)
+
+
+# =============================================================================
+# Steady runs
+# =============================================================================
+
+def test_settled_picks_the_worst_drift_in_either_order():
+    assert model_params.settled({7: 3.0, 8: -12.0}) == (12.0, 8)
+    assert model_params.settled({8: -12.0, 7: 3.0}) == (12.0, 8)
+
+
+def test_settled_refuses_a_drifting_run():
+    with pytest.raises(MeasureError, match="code 15"):
+        model_params.settled({7: 3.0, 15: 51.0})
+    with pytest.raises(MeasureError):
+        model_params.settled({7: float("nan")})
+    with pytest.raises(MeasureError):
+        model_params.settled({})
+
+
+def test_board_supply_comes_from_the_macro_benches():
+    lines = model_params.board_supply()
+    assert [line.split()[0] for line in lines[:-1]] == list(model_params.BOARD)
+    assert lines[-1].split()[:3] == ["vvss", "vss", "0"]
+
+
+def test_board_supply_missing_part_fails(tmp_path, monkeypatch):
+    with open(model_params.DRIVE) as handle:
+        text = handle.read()
+    drive = tmp_path / "drive.sp"
+    drive.write_text("\n".join(line for line in text.splitlines() if not line.startswith("lbond")))
+    monkeypatch.setattr(model_params, "DRIVE", str(drive))
+    with pytest.raises(MeasureError, match="lbond"):
+        model_params.board_supply()
+    monkeypatch.setattr(model_params, "DRIVE", str(tmp_path / "none.sp"))
+    with pytest.raises(MeasureError):
+        model_params.board_supply()
+
+
 # =============================================================================
 # Model in Icarus
 # =============================================================================
 
-def test_model_frequency_matches_equation(tmp_path):
+def test_model_frequency_known_answer(tmp_path):
+    params = write_params(tmp_path / "synthetic.params", synthetic())
+    rows = model_sim.code_table(str(tmp_path), params)
+    for code in (0, 7, 8, 11, 15, 16, 63):
+        assert rows[code][0] == pytest.approx(by_hand(code), rel=1e-8)
+
+
+def test_model_matches_extracted_equation(tmp_path):
     values = read_params(PARAMS)
     rows = model_sim.code_table(str(tmp_path), PARAMS)
-    for code in (0, 25, 32, 63):
-        expected, _ = model_params.tank_frequency(values, code, values[f"c_pair{code >> 3}"])
-        assert rows[code][0] == pytest.approx(expected, rel=2e-5)
-    setting = 4
-    expected_amplitude = (2 / math.pi * values[f"i_tail{setting}"]
-                          / model_params.tank_load(values, 32, rows[32][0]))
+    for code in (0, 7, 8, 25, 32, 63):
+        expected, _ = model_params.tank_frequency(values, code)
+        assert rows[code][0] == pytest.approx(expected, rel=1e-8)
+    expected_amplitude = (2 / math.pi * values["i_tail4"] / model_params.tank_load(values, 32, rows[32][0]))
     assert rows[32][1] == pytest.approx(expected_amplitude, rel=1e-3)
     assert (tmp_path / "frequency.csv").read_text().startswith("code,f_hz,amplitude_v\n")
 
 
-def test_model_refuses_garbled_parameters(tmp_path):
-    garbled = tmp_path / "garbled.params"
-    garbled.write_text(open(PARAMS).read().replace("c_bit3", "c_bit3 oops", 1))
+@pytest.mark.parametrize("change", ["garbled", "missing", "twice", "unknown", "extra"])
+def test_model_refuses_bad_parameters(tmp_path, change):
+    lines = open(PARAMS).read().splitlines(keepends=True)
+    if change == "garbled":
+        lines = [line.replace("c_first3", "c_first3 oops") for line in lines]
+    elif change == "missing":
+        lines = [line for line in lines if not line.startswith("c_last5")]
+    elif change == "twice":
+        lines = [line.replace("c_last5", "c_last4") for line in lines]
+    elif change == "unknown":
+        lines = [line.replace("c_last5", "c_pair5") for line in lines]
+    else:
+        lines.append("c_last5 1.5e-13\n")
+    bad = tmp_path / "bad.params"
+    bad.write_text("".join(lines))
     with pytest.raises(MeasureError):
-        model_sim.code_table(str(tmp_path), str(garbled))
+        model_sim.code_table(str(tmp_path), str(bad))
 
 
-def test_model_refuses_missing_parameter(tmp_path):
-    short = tmp_path / "short.params"
-    short.write_text("".join(line for line in open(PARAMS) if not line.startswith("t_wake")))
+# =============================================================================
+# Steps at the tail boundaries
+# =============================================================================
+
+def frequencies_from(steps, codes=range(7, 49)):
+    """Frequencies of a tank whose capacitance rises by the given steps, in LSB of 5 fF."""
+    capacitance = {codes[0]: 900e-15}
+    for code in codes[:-1]:
+        capacitance[code + 1] = capacitance[code] + 5e-15 * steps.get(code, 1.0)
+    return {code: 1 / (2 * math.pi * math.sqrt(4e-9 * c)) for code, c in capacitance.items()}
+
+
+def test_boundary_steps_known_answer():
+    wide = {7: 0.86, 15: 1.12, 31: 0.95, 47: 1.0}
+    found = model_sim.boundary_steps(frequencies_from(wide))
+    mean = 1 + sum(size - 1 for size in wide.values()) / 41
+    for code, size in wide.items():
+        assert found[code] == pytest.approx(size / mean, abs=1e-9)
+    assert found[7] < 1 < found[15]
+
+
+def test_boundary_steps_need_every_code():
+    frequencies = frequencies_from({})
+    del frequencies[16]
+    with pytest.raises(MeasureError, match="16"):
+        model_sim.boundary_steps(frequencies)
+
+
+def test_largest_steps_either_order():
+    first = frequencies_from({20: 1.03, 43: 1.02}, range(64))
+    second = frequencies_from({20: 1.02, 43: 1.03}, range(64))
+    assert model_sim.largest_steps(first, 2) == [20, 43]
+    assert model_sim.largest_steps(second, 2) == [43, 20]
+
+
+def test_largest_steps_leave_out_the_boundaries():
+    table = frequencies_from({31: 1.2, 39: 1.1, 12: 1.01}, range(64))
+    assert model_sim.largest_steps(table, 1) == [12]
     with pytest.raises(MeasureError):
-        model_sim.code_table(str(tmp_path), str(short))
+        model_sim.largest_steps({code: table[code] for code in range(63)})
+
+
+def test_placements_cover_the_fine_set():
+    found = model_sim.placements(frequencies_from({35: 1.02}, range(64)))
+    names = [name for name, _, _ in found]
+    assert len(found) == len(set(names)) == 3 * 5 + 4 * 15
+    assert ("step35_60", 35, 0.6) in found
+    assert ("step35_42", 35, 0.42) in found
+    assert ("step15_10", 15, 0.1) in found
+    assert all(0 < fraction < 1 for _, _, fraction in found)
+
+
+# =============================================================================
+# Calibration by the band-select logic
+# =============================================================================
+
+def test_calibration_lands_at_the_placed_fraction(tmp_path):
+    rows = model_sim.code_table(str(tmp_path), PARAMS)
+    step = (rows[20][0] - rows[21][0]) / 1e6 * (2.44e9 / rows[20][0]) ** 3
+    found = model_sim.calibrate(str(tmp_path), PARAMS, [("low", 20, 0.1), ("high", 20, 0.9)])
+    assert set(found) == {"own", "low", "high"}
+    assert found["low"][0] == 20 and found["high"][0] == 21
+    assert 0.05 * step < found["low"][1] < 0.15 * step
+    assert -0.15 * step < found["high"][1] < -0.05 * step
+
+
+def test_calibration_refuses_a_bad_placement(tmp_path):
+    with pytest.raises(MeasureError):
+        model_sim.calibrate(str(tmp_path), PARAMS, [("beyond", 63, 0.5)])
 
 
 # =============================================================================
@@ -90,16 +255,16 @@ def test_parse_codes_needs_every_code():
 
 def test_parse_calibrations():
     text = ("calibration own code 26 f_hz 2.442076e+09 error_mhz 2.0761 cycles 885\n"
-            "calibration step15_5 code 15 f_hz 2.442978e+09 error_mhz -2.9785 cycles 885\n"
+            "calibration step35_60 code 36 f_hz 2.435380e+09 error_mhz -4.6200 cycles 885\n"
             "calibrations done\n")
     found = model_sim.parse_calibrations(text, expected=2)
     assert found["own"] == (26, 2.0761)
-    assert found["step15_5"] == (15, -2.9785)
+    assert found["step35_60"] == (36, -4.62)
 
 
 def test_parse_calibrations_timeout_fails():
     text = ("calibration own timeout code 32\n"
-            "calibration step15_5 code 15 f_hz 2.442978e+09 error_mhz -2.9785 cycles 885\n"
+            "calibration step15_50 code 15 f_hz 2.442978e+09 error_mhz -2.9785 cycles 885\n"
             "calibrations done\n")
     with pytest.raises(MeasureError):
         model_sim.parse_calibrations(text, expected=2)
