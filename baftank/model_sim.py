@@ -111,12 +111,21 @@ FINE = tuple(round(0.40 + 0.02 * step, 2) for step in range(11))
 
 
 def largest_steps(frequencies, count=ORDINARY):
-    """Lower codes of the largest steps in 1/f^2, leaving out the tail boundaries."""
+    """Lower codes of the largest steps in 1/f^2, one per tail setting, leaving out the tail boundaries.
+
+    Within a setting the model's steps of one bit are equal, and targets
+    placed in them meet much the same counts, so each pick comes from
+    another setting.
+    """
     if sorted(frequencies) != list(range(64)):
         raise MeasureError(f"the code table has {len(frequencies)} of 64 codes")
     inverse = {code: frequencies[code] ** -2 for code in frequencies}
     ordinary = [code for code in range(63) if code % 8 != 7]
-    return sorted(ordinary, key=lambda code: inverse[code + 1] - inverse[code], reverse=True)[:count]
+    found = []
+    for code in sorted(ordinary, key=lambda code: inverse[code + 1] - inverse[code], reverse=True):
+        if all(code >> 3 != other >> 3 for other in found):
+            found.append(code)
+    return found[:count]
 
 
 def placements(frequencies, count=ORDINARY):

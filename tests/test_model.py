@@ -205,6 +205,11 @@ def test_largest_steps_either_order():
     assert model_sim.largest_steps(second, 2) == [43, 20]
 
 
+def test_largest_steps_one_per_setting():
+    table = frequencies_from({20: 1.03, 21: 1.02, 43: 1.01}, range(64))
+    assert model_sim.largest_steps(table, 2) == [20, 43]
+
+
 def test_largest_steps_leave_out_the_boundaries():
     table = frequencies_from({31: 1.2, 39: 1.1, 12: 1.01}, range(64))
     assert model_sim.largest_steps(table, 1) == [12]
