@@ -36,7 +36,7 @@ CYCLES         = 8
 DRIVE_TIME     = 5e-9
 
 # Oscillation at the first and last code of each tail setting
-OSCILLATION    = 20e-9
+OSCILLATION    = 12e-9
 WINDOW         = 4e-9
 DRIFT_LIMIT    = 50
 START_SWING    = 0.85
@@ -341,7 +341,7 @@ def tail_rise(folder):
     lines = spice.corner_preamble() + spice.macro_body(keep=TAIL_BLOCK) + supplies() + spice.code_sources(32)
     lines += [f"vpd   pd   0    pwl(0 {{vdd}} {RELEASE:.3e} {{vdd}} {RELEASE + 100e-12:.3e} 0)",
               f"vtail tail 0    {TAIL_NODE}", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "save i(vtail)", f"tran 10p {SETTLE_RUN:.3e}", "let itail = -i(vtail)",
+              "set wr_vecnames", "save i(vtail)", f"tran 20p {SETTLE_RUN:.3e}", "let itail = -i(vtail)",
               "wrdata tail_rise.txt itail", ".endc"]
     spice.run(folder, "tail_rise", "tail current after release", lines)
     time, wave = measure.read_wrdata(os.path.join(folder, "tail_rise.txt"), ["itail"])

@@ -412,3 +412,43 @@ cause and the fix.
        the sampled current. The single 20 um footer leaked about 0.05 uA.
      - The footer is a stack of two 40 um devices, with the same
        on-resistance. pd_current then read 1.9746 uA.
+   * - model
+     - The model's steps at the tail boundaries were up to 0.054 LSB short
+       of the settled macro's at tt, and its pushing 0.39 to 0.69 of the
+       macro's.
+     - The pair's capacitance came from each setting's middle code with an
+       ideal differential rest and an ideal supply. At a tail step the
+       amplitude jumps about 25 mV, and the common mode of the bank and
+       loads (about 500 fF a side), the tap decoupling and the bond wire set
+       how far the pair's capacitance follows.
+     - The pair oscillates at the first and last code of every setting, on
+       the tail's DC curve, with the bank and loads as RC across the tank
+       and in common mode, the tap decoupling and the bench's supply lines.
+       The steps then agree within 0.011 LSB at tt and ss_hot.
+   * - model
+     - Sine drives at the tank's amplitude gave the loads -3 fF/V and the
+       bank -0.2 to -0.4 fF/V, under 0.1 fF across a tail step, too little
+       to explain the model's short steps.
+     - The missing pushing is the pair's own amplitude dependence.
+     - The large-signal terms are kept, and the pair runs carry the steps.
+   * - model
+     - Interpolating the bank's common-mode capacitance between codes 0, 32
+       and 63 moved the 31/32 step by 0.022 LSB.
+     - The common-mode capacitance drops 10 fF from code 31 to 32.
+     - It is taken at every end code in a bank-only .ac deck.
+   * - model
+     - The four largest ordinary steps were all bit-0 steps of setting 7,
+       whose calibrations at ss_hot were identical.
+     - Within a setting the model's bit-0 steps are equal to 1e-4.
+     - The largest ordinary steps are taken one for each tail setting.
+   * - model
+     - vvp failed on a run folder given as a relative path.
+     - vvp ran in the run folder with relative binary and parameter paths.
+     - Absolute paths.
+   * - model
+     - An ngspice transient at a 2 ps step wrote its last time point twice,
+       and the waveform reader refused the file.
+     - Seen only in a half-step check of the pair runs made outside the
+       benches. The cause in ngspice was not traced.
+     - Not mended. The 4 ps runs write no repeated point, and make
+       step-check on the whole macro at 2 ps read its files at ff_cold.
