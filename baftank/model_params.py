@@ -36,7 +36,7 @@ CYCLES         = 8
 DRIVE_TIME     = 5e-9
 
 # Oscillation at the first and last code of each tail setting
-OSCILLATION    = 12e-9
+OSCILLATION    = 16e-9
 WINDOW         = 4e-9
 DRIFT_LIMIT    = 50
 START_SWING    = 0.85
@@ -60,8 +60,14 @@ NAMES    = (["l_coil", "c_coil", "g_coil", "c_bank", "g_bank"]
             + ["t_wake"])
 
 
+# The loads' operating point at ss_cold (buffer, divider and tail together)
+# failed through gmin and source stepping on the tail's boost node. A 1 Tohm
+# shunt on every node lets Newton converge directly, as in the steady runs.
+SHUNT = ".option rshunt=1e12"
+
+
 def supplies(reference=True):
-    lines = ["vsup  vdd  0    {vdd}", "vvss  vss  0    0"]
+    lines = [SHUNT, "vsup  vdd  0    {vdd}", "vvss  vss  0    0"]
     return lines + ["iiref vdd  iref 50u"] if reference else lines
 
 
@@ -285,7 +291,7 @@ def pair(folder, code, rest, common, voltages, current):
     capacitance, conductance = rest
     side_c, side_g = common
     curve = ", ".join(f"{voltage:.4f}, {amps:.6e}" for voltage, amps in zip(voltages, current))
-    lines = spice.corner_preamble() + spice.macro_body(keep=PAIR_BLOCK + COIL_BLOCK + DECOUPLING) + board_supply()
+    lines = spice.corner_preamble() + spice.macro_body(keep=PAIR_BLOCK + COIL_BLOCK + DECOUPLING) + [SHUNT] + board_supply()
     lines += ["vpd   pd   0    0",
               f"btail tail 0    i = pwl(v(tail), 0, 0, {curve})",
               f"crest la   lb   {capacitance - side_c / 2:.6e}",

@@ -198,7 +198,7 @@ The table lists every finding.
    * - R4-2
      - The model bench placed 2.44 GHz only inside the trimmed steps, where the error is exactly the fraction of the step. On the ss_hot parameters of b711f5b, 35/36 at 0.60 gave 4.62 MHz against the 3.49 reported. The model's pushing came from the pair's capacitance alone, 0.39 to 0.69 of the macro's.
      - calibrated_freq under-reported
-     - PLACEMENTS_FIX
+     - The model bench places the target on the trimmed steps at 0.1 to 0.9 and on the four largest ordinary steps, one for each tail setting, at 0.1 to 0.9 and 0.40 to 0.60 in steps of 0.02 (76 calibrations), and reports the worst. The model's swing capacitance comes from pair runs at both ends of every tail setting with the bank's and loads' common mode, the tap decoupling and the bench's supply, plus the loads' and bank's large-signal excess at each amplitude.
      - PLACEMENTS_COVER
    * - R4-3
      - The .ic that set the 50 uV seed held la and lb through the operating point, so the coil released about 6.7 uA into the tank: 466, 363 and 593 uV at tt, ss_hot and ff_cold within 0.6 ns of release. The agreement bench's 0.3 V kick started at 2.2 to 2.6 V for the same reason.
@@ -223,7 +223,7 @@ The table lists every finding.
    * - R4-7
      - pd_current's one-period window moved the figure from 1.985 to 1.999 uA when shifted, against 15 nA of margin.
      - Figure below its resolution
-     - PD_FIX
+     - pd_current runs the macro and the logic in decks of their own and adds every pin's current, integrated as charge over four whole ref_clk periods after the logic has settled; it prints the last three periods and the change when the window is shifted by eighths of a period. Settled, the figure was 2.0077 uA, so the search block's footer became a stack of two 40 um devices.
      - PD_COVER
    * - R4-8
      - tail_settle held the tail node with a source, 16.8 ns at ss_hot, while the model's tail-rise run gave 45.5 ns.
@@ -243,7 +243,7 @@ The table lists every finding.
    * - R4-11
      - verilog_spice.py converted the routed Verilog to SPICE by hand.
      - Own converter where the flow has one
-     - NETLIST_FIX
+     - The routed logic's SPICE comes from OpenROAD's write_cdl on the kit's cells (Yosys's write_spice wrote pins in Liberty order with no supplies), and a short reader (baftank/logic_state.py) sets the hold block's flip-flops. verilog_spice.py is gone.
      - NETLIST_COVER
    * - R4-12
      - layout/core.py, tail.py and bank.py imported each other in a circle.

@@ -452,3 +452,16 @@ cause and the fix.
        benches. The cause in ngspice was not traced.
      - Not mended. The 4 ps runs write no repeated point, and make
        step-check on the whole macro at 2 ps read its files at ff_cold.
+   * - model
+     - In the sign-off run of d6d6f55 the loads' common-mode .ac failed at
+       ss_cold, and with it the tuning, agreement and model benches there.
+     - The operating point of the buffer, divider and tail together failed
+       through gmin and source stepping on the tail's boost node.
+     - Every block deck of the model carries the 1 Tohm node shunt of the
+       steady runs.
+   * - model
+     - With pair runs of 12 ns, code 0 at ss_cold drifted by 61.7 ppm between
+       the last two windows, and the bench refused it.
+     - The 0.85 V kick lies further from the 1.02 V swing there.
+     - Pair runs of 16 ns. Code 0 then drifted by 3.5 ppm at ss_cold, and the
+       largest was 11.7 ppm.

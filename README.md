@@ -142,36 +142,43 @@ b711f5b, and doc/datasheet.rst plots each term against offset.
 ## 3. Model
 
 model/baftank.sv is a real-number SystemVerilog model of the macro with the
-macro's ports. Its frequency is f = 1 / (2 pi sqrt(L C)), where C is the sum of
-the coil's own capacitance, the bank with every bit off, each set bit's
-capacitance, the pair's capacitance at the code's tail setting and the
-buffer's, divider's and wiring's load. The pair's capacitance is interpolated
-against the tail current, which follows iref, and this carries the frequency
-pushing. The amplitude is the current-limited (2/pi) I_tail R_p, power-down
-stops the outputs, and they start after the wake-up delay.
+macro's ports. Its frequency is f = 1 / (2 pi sqrt(L C)), with
+C = C_coil + C_bank(code) + C_load + C_swing(code, I_tail) + C_offset. C_bank
+is the bank with every bit off plus each set bit's capacitance, and C_load the
+buffer's, divider's and wiring's load. C_swing is the pair's capacitance in
+oscillation together with the loads' and bank's large-signal excess at that
+swing. It runs in a line across each tail setting, from its first to its last
+code, and is interpolated in tail current between settings, so the model
+carries the frequency pushing at the tail steps. The amplitude is the
+current-limited (2/pi) I_tail R_p, power-down stops the outputs, and they start
+after the wake-up delay.
 
-The model bench (baftank/model_bench.py) and the agreement bench
-(baftank/agreement.py) take the parameters from block runs at the same corner
-and mismatch sample (baftank/model_params.py), never from whole-macro runs:
+The model bench (baftank/model_bench.py), the agreement bench
+(baftank/agreement.py) and the tuning bench take the parameters from block
+runs at the same corner and mismatch sample (baftank/model_params.py), never
+from whole-macro runs, as the table below lists.
 
 | Parameter | Block run |
 |---|---|
 | Coil inductance, own capacitance and loss | .ac of the coil and its feed, 2.1 to 2.8 GHz, fitted to -1/(w L) + w C |
 | Bank with every bit off, each bit | .ac of the extracted bank at 2.44 GHz, one bit at a time |
-| Buffer, divider and wiring load | 0.9 V peak sine drive, fundamental of the current |
-| Tail current at each code[5:3] | .dc of the extracted tail against its output voltage |
-| Pair capacitance at each code[5:3] | Pair and coil oscillating with the bank and loads of the setting's middle code as ideal parts |
+| Bank's large-signal excess | Sine drives at 0.6, 0.9 and 1.2 V peak against a 20 mV drive |
+| Buffer, divider and wiring load | Sine drives at 0.6, 0.9 and 1.2 V peak, fundamental of the current |
+| Bank and loads in common mode | .ac at twice the carrier, at every end code |
+| Tail current at each code[5:3] | .dc of the extracted tail, 0.05 to 1.0 V at its output |
+| C_swing at both ends of each setting | Pair and coil oscillating on the tail's DC curve, with the bank and loads as RC across the tank and in common mode, the tap decoupling and the bench's supply lines, 16 ns from a charge kick at 4 ps trapezoidal steps, read in the last 4 ns and refused above 50 ppm of drift |
 | Wake-up delay | Tail release transient, then growth from the 50 uV seed at the pair's small-signal conductance |
 
-The pair's capacitance is taken in oscillation because a sine drive leaves out
-the tank's harmonics, which pull the frequency down by about 0.3%. The model
-bench then lets the band-select logic calibrate the model in Icarus, once on
-the corner's own bank and fifteen times with a capacitance offset that puts
-2.44 GHz at 0.1 to 0.9 of the steps 15/16, 31/32 and 47/48, where the tail
-current steps. cal_err_mhz is the worst error. The agreement bench runs the
-whole macro at codes 0, 32 and 63 for 20 ns from a kicked tank at a 2 ps
-step, because the 4 ps step of the other benches reads about 0.14% low at
-2.63 GHz.
+The model bench lets the band-select logic calibrate the model in Icarus 76
+times: once on the corner's own bank, with the target at 0.1 to 0.9 of the
+trimmed steps 15/16, 31/32 and 47/48, and on the four largest ordinary steps
+(one for each tail setting) at 0.1 to 0.9 and at 0.40 to 0.60 in steps of
+0.02, where the count's one-count error decides between two codes.
+cal_err_mhz is the worst of all placements, and a note names it. The tuning
+bench runs the same block runs and prints the model's steps at 7/8, 15/16,
+31/32 and 47/48 beside the whole macro's (row model_steps). The agreement bench
+compares the model with the whole macro at codes 0, 32 and 63, from steady runs
+on the same step as every other frequency figure.
 
 ## 4. Band-select logic
 
@@ -265,10 +272,12 @@ The tests:
 extracts the core, takes the logic through the flow, rebuilds the coil model
 and the sizing tables and checks them against the committed ones, runs the
 tests, prints signoff/pending and
-runs `signoff run` on each configuration in signoff/. `make sim BENCH=tuning
-CORNER=ss_hot` runs one bench at one corner, `make reltol` repeats the start-up
-bench with reltol tightened tenfold, and `make crossings` runs the block
-benches at the crossings recorded in doc/crossings.rst.
+runs `signoff run` on each configuration in signoff/, and prints its wall and
+CPU time. `make sim BENCH=tuning CORNER=ss_hot` runs one bench at one corner,
+`make reltol` repeats the start-up bench with reltol tightened tenfold, `make
+step-check` runs the whole macro at codes 0 and 63 on the common step and on
+half of it, and `make crossings` runs the block benches at the crossings
+recorded in doc/crossings.rst.
 
 ## 8. Run time
 
