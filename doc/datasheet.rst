@@ -230,12 +230,18 @@ the tail at twice the carrier by the impulse sensitivity function. It adds the
 tail's current noise through the frequency pushing df/dI_tail and the pair's
 slow noise through the mean of its effective ISF. Supply and reference noise,
 AM-to-PM paths other than the pushing, and the noise of the buffer and divider
-beyond their load on the tank are left out.
+beyond their load on the tank are left out. The tail's noise is steered into
+the tank as from a current source, though the tail capacitor makes the tail
+node close to an RF ground, and the buffer's pushing through the shared
+reference is left out; both stay listed in signoff/pending.
 
 .. include:: datasheet_rows.rst
 
-Of the 1.985 uA of pd_current at ff_hot, the logic draws 0.966 uA (extracted
-core and routed logic, same run).
+Of the 1.975 uA of pd_current at ff_hot, the extracted core, buffer and
+divider draw 0.998 uA and the routed logic 0.976 uA, each integrated over four
+whole ref_clk periods in a deck of its own (same run). The last three periods
+read 1.9747, 1.9745 and 1.9743 uA, and shifting the window moved the figure by
+0.28 nA.
 
 5. Typical curves
 =================
@@ -344,8 +350,10 @@ from a known state whatever its supply did while it was off. For a short time af
 the reference current into a small copy of the mirror diode, whose fast
 mirror charges the slice gates while their voltage stays near its final
 value. The tail first discharges its
-capacitor from vdd, and the oscillation then grows from the tank's imbalance
-to its settled amplitude. The wakeup row is the time from the release to 80%
+capacitor from vdd, while the tank's 50 uV imbalance, set as charge at the
+release, decays with a time constant of about 1 ns; the oscillation then grows
+from what is left of it to its settled amplitude, from 8 ns after the release
+at tt and 18 ns at ss_hot (|run|). The wakeup row is the time from the release to 80%
 of the amplitude settled between 150 and 200 ns, and the divider_start row the
 time from the release to a steady div4.
 

@@ -58,7 +58,9 @@ The table lists every finding.
        kit's cells and ref_clk running. The logic leaked 3.14 uA as one
        block, so the search block now runs from a footer switch that opens
        in power-down (doc/failures.rst). The CI run of b711f5b gave 1.985 uA,
-       of which the logic drew 0.966 uA.
+       of which the logic drew 0.966 uA. With the footer as two stacked
+       40 um devices and the four-period window (R4-7), the CI run of
+       e76f98c gave 1.975 uA, of which the logic drew 0.976 uA.
    * - DR-4
      - Half a step plus 0.2 LSB of DNL plus one count plus settling gave 6.08
        to 6.14 MHz at cap wcs.
@@ -159,7 +161,7 @@ The table lists every finding.
      - Each 0.2 mA tail step pushes the frequency a further 1.2 MHz at ss_hot, and 2.8 MHz at tt, in the direction of the capacitor step.
      - Calibration budget spent
      - 0.1 mA steps on code[5:3], and bits 3, 4 and 5 each with a trim unit 0.14, 0.29 and 0.57 of a unit short.
-     - boundary.step_error_lsb (tail_step_error) at every corner, from steady runs at codes 7, 8, 15, 16, 31, 32, 47 and 48. It reads 0.031 to 0.072 LSB, but 0.115 LSB at ss_hot (CI run of b711f5b), and stays listed as out of reach after three attempts (doc/attempts); the model bench's calibrations inside these steps (R2-2) stay within 3.5 MHz of 2.44 GHz.
+     - tuning.step_error_lsb (tail_step_error) at every corner, from steady runs at codes 7, 8, 15, 16, 31, 32, 47 and 48. Read 40 to 60 ns after a release it gave 0.115 LSB at ss_hot (CI run of b711f5b) and was recorded out of reach after three attempts (doc/attempts). Read settled (R4-5), it gives 0.040 to 0.094 LSB, worst at ss_hot, and is met (CI run of e76f98c); the model's steps are held to the macro's by model_steps (R4-2).
    * - R3-4
      - The tap was decoupled only by the bench's ideal 1 nF, while the tail node carries about 50 mV at twice the carrier.
      - The tap is no AC ground on die
@@ -199,12 +201,12 @@ The table lists every finding.
      - The model bench placed 2.44 GHz only inside the trimmed steps, where the error is exactly the fraction of the step. On the ss_hot parameters of b711f5b, 35/36 at 0.60 gave 4.62 MHz against the 3.49 reported. The model's pushing came from the pair's capacitance alone, 0.39 to 0.69 of the macro's.
      - calibrated_freq under-reported
      - The model bench places the target on the trimmed steps at 0.1 to 0.9 and on the four largest ordinary steps, one for each tail setting, at 0.1 to 0.9 and 0.40 to 0.60 in steps of 0.02 (76 calibrations), and reports the worst. The model's swing capacitance comes from pair runs at both ends of every tail setting with the bank's and loads' common mode, the tap decoupling and the bench's supply, plus the loads' and bank's large-signal excess at each amplitude.
-     - PLACEMENTS_COVER
+     - calibrated_freq at every corner and calibrated_freq_mismatch over six samples carry the worst of the 76 placements: 4.31 MHz at ss_cold and 3.89 MHz in sample 1 at tt (CI run of e76f98c), against 6 MHz. model_steps holds the model's steps at 7/8, 15/16, 31/32 and 47/48 within 0.05 LSB of the macro's settled steps; it read at most 0.013 LSB (ff_hot) in the same run. A denser sweep at ss_hot outside CI, with every ordinary step at 0.40 to 0.60, found 4.37 MHz at 53/54 and 0.57 against the bench's 4.28 MHz there; the bench's placements don't include that step, so its figure can read up to about 0.1 MHz under the worst placement.
    * - R4-3
      - The .ic that set the 50 uV seed held la and lb through the operating point, so the coil released about 6.7 uA into the tank: 466, 363 and 593 uV at tt, ss_hot and ff_cold within 0.6 ns of release. The agreement bench's 0.3 V kick started at 2.2 to 2.6 V for the same reason.
      - Wake-up measured under another start condition
      - The seed is a 25 ps current pulse across the tank, just before pd falls, whose charge is the tank's capacitance in power-down (from an .ac run in the same deck) times 50 uV. Every kick of a steady run is a charge too. Growth is logged only on half cycles at the carrier's rate.
-     - seed (startup.seed_uv, 45 to 55 uV) at every corner; growth_ns and growth_vd_uv; make reltol at ss_hot. SEED_COVER
+     - seed (startup.seed_uv, 45 to 55 uV) at every corner; growth_ns and growth_vd_uv; make reltol at ss_hot. In the CI run of e76f98c seed_uv read 48.3 to 49.0 uV. The seed decays with a time constant of about 1 ns while the tail discharges the tail capacitor, and growth at the carrier's rate is first logged at 7.6 to 8.5 ns with 0.06 to 0.21 uV at tt, ff_hot and ff_cold, and at 17.5 and 18.2 ns with 34 and 10 nV at ss_cold and ss_hot. make reltol at ss_hot gave a wake-up of 30.45 ns against 30.39 ns (0.2%).
    * - R4-4
      - The steering functions treat the tail as a current source, while the 10 pF capacitor makes the tail node an RF ground, and the buffer's pushing through the shared reference is left out.
      - Shares point at the wrong mechanism
@@ -214,17 +216,17 @@ The table lists every finding.
      - The boundary bench read 40 to 60 ns after a release, where at ss_hot the amplitude was 0.84 V against 0.75 V later and the frequency 2.3 MHz lower. The tuning rows' 4 ps gear steps read 0.14 to 0.28% below the agreement bench's 2 ps runs.
      - Step errors and amplitudes read before settling
      - Every steady run starts from an operating point with pd released and the reference on, kicked near its final swing, and reads the last two 4 ns windows of a 16 ns run. Every frequency figure comes from trapezoidal 4 ps steps. The tuning and boundary codes run in one bench, tuning. Device voltages are read settled there, and over the whole start-up in the start-up bench.
-     - tuning_drift, agreement_drift, phase_noise_drift and model_drift (at most 50 ppm) at every corner; make step-check at ff_cold read 0.031% at code 0 (2.70 GHz) and 0.020% at code 63 against 2 ps. STEADY_COVER
+     - tuning_drift, agreement_drift, phase_noise_drift and model_drift (at most 50 ppm) at every corner; make step-check at ff_cold read 0.031% at code 0 (2.70 GHz) and 0.020% at code 63 against 2 ps. In the CI run of e76f98c the tuning and agreement runs drifted at most 34.8 ppm (ff_cold), the phase-noise runs 18.1 ppm (ss_hot) and the model's pair runs 11.7 ppm (ss_cold); read settled, tail_step_error gave 0.094 LSB at ss_hot and boundary_amplitude 0.748 to 1.046 V.
    * - R4-6
      - .ci/run took 324 CPU-minutes, about 2.7 hours on two cores against CI's 2 hours. pd_current alone took 43 CPU-minutes.
      - Nothing could land on a two-core machine
      - Steady runs from a settled start, 16 ns long, KLU in every macro transient, the start-up at 8 ps steps (no frequency figure, wake-up moved 0.05% at ss_hot), the tail's mismatch samples on operating points only, the phase-noise search starting from the typical running ratio, and pd_current as two short decks. .ci/run prints its CPU time.
-     - CPU_COVER
+     - .ci/run on a fresh clone of e76f98c with an empty HOME on 8 cores printed 131.7 CPU-minutes (user 130.1, system 1.5) and 1533 s of wall time. From its run folders' file times, the longest bench is tuning at about 7 minutes a corner, then pd_current (7) and agreement (3.3).
    * - R4-7
      - pd_current's one-period window moved the figure from 1.985 to 1.999 uA when shifted, against 15 nA of margin.
      - Figure below its resolution
-     - pd_current runs the macro and the logic in decks of their own and adds every pin's current, integrated as charge over four whole ref_clk periods after the logic has settled; it prints the last three periods and the change when the window is shifted by eighths of a period. Settled, the figure was 2.0077 uA, so the search block's footer became a stack of two 40 um devices.
-     - PD_COVER
+     - pd_current runs the macro and the logic in decks of their own and adds every pin's current, integrated as charge over four whole ref_clk periods after the logic has settled. It prints the last three periods and the change when the window is shifted by eighths of a period. Settled, the figure was 2.0077 uA, so the search block's footer became a stack of two 40 um devices.
+     - pd_current at ff_hot in the CI run of e76f98c: 1.9746 uA (macro 0.998, logic 0.976), periods of 1.9747, 1.9745 and 1.9743 uA, 0.28 nA at most when the window is shifted by eighths of a period, and 0.36 nA between the highest and lowest of the three periods.
    * - R4-8
      - tail_settle held the tail node with a source, 16.8 ns at ss_hot, while the model's tail-rise run gave 45.5 ns.
      - Row tests none of the macro's release conditions
@@ -244,7 +246,7 @@ The table lists every finding.
      - verilog_spice.py converted the routed Verilog to SPICE by hand.
      - Own converter where the flow has one
      - The routed logic's SPICE comes from OpenROAD's write_cdl on the kit's cells (Yosys's write_spice wrote pins in Liberty order with no supplies), and a short reader (baftank/logic_state.py) sets the hold block's flip-flops. verilog_spice.py is gone.
-     - NETLIST_COVER
+     - pd_current runs the search and hold blocks from the write_cdl netlists of make logic in every CI run (1.9746 uA at ff_hot in the run of e76f98c); test_logic_state.py covers the state reader, including the kit's flip-flops' storage nodes and garbled or missing netlists.
    * - R4-12
      - layout/core.py, tail.py and bank.py imported each other in a circle.
      - Maintenance

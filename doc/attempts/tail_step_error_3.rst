@@ -18,8 +18,9 @@ Cause
 Settled measurement
   Read from steady runs that start running and settled (16 ns from a charge
   kick, last two 4 ns windows, trapezoidal 4 ps steps), the same design
-  gives 0.061 LSB at tt, 0.094 LSB at ss_hot, 0.082 LSB at ss_cold, 0.040
+  gives 0.065 LSB at tt, 0.094 LSB at ss_hot, 0.082 LSB at ss_cold, 0.040
   LSB at ff_hot and 0.059 LSB at ff_cold (tuning bench, extracted core,
-  signoff sim at each corner). The 0.115 LSB above was read 40 to 60 ns
+  sign-off run of commit e76f98c; signoff sim at tt on an earlier commit
+  of this work gave 0.061 LSB, a difference whose cause was not traced). The 0.115 LSB above was read 40 to 60 ns
   after a release, before the macro had settled, so the row is met and no
   longer listed as out of reach.

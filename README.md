@@ -31,112 +31,151 @@ specification that is not built or not met is listed in
 ## 1. Results
 
 Every figure below comes from the sign-off run `signoff run
-signoff/baftank.toml` made by .ci/run on a fresh clone of commit b711f5b with
+signoff/baftank.toml` made by .ci/run on a fresh clone of commit e76f98c with
 an empty HOME on 8 cores, at the five corners of the locked limits. The pair,
 tail and bank are simulated from their extracted layouts (the bank with its
 static-net capacitance folded onto vss), the buffer, divider and coil from
 their netlists, and the logic in pd_current from its routed gate-level
 netlists on the kit's cell SPICE. Model rows come from the real-number model
-with parameters from block runs at each corner. The worst corner is named.
-The limits are the specification's, except where the row is marked as the
-project's own. doc/datasheet.rst lists every row at every corner.
+with parameters from block runs at each corner. Every frequency, amplitude and
+steady device voltage is read in the last 4 ns of a 16 ns steady run that
+starts from the running operating point with a charge kick, at 4 ps
+trapezoidal steps, and each run prints its drift between its last two
+windows. The worst corner is named. The limits are the specification's,
+except where the row is marked as the project's own. doc/datasheet.rst lists
+every row at every corner.
 
 | Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
 | function_tt, LO over div4 at code 32 | 3.99 to 4.01 | 4.000 | tt | extracted core |
-| function, LO over div4 at codes 0 and 63 | 3.99 to 4.01 | 4.000 to 4.0003 | all | extracted core |
-| wakeup | at most 100 ns | 30.4 ns | ss_hot | extracted core |
-| tuning_low, f at code 63 | at most 2.36 GHz | 2.305 GHz | ff_cold | extracted core |
-| tuning_high, f at code 0 | at least 2.52 GHz | 2.559 GHz | ss_hot | extracted core |
-| amplitude at codes 0 and 63 | 0.5 to 1.2 V peak | 0.766 to 1.041 V | ss_hot, ff_cold | extracted core |
-| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.35 dBc/Hz | ff_cold | extracted core |
-| pd_current, every pin, code 63 | at most 2 uA | 1.985 uA (logic 0.966 uA) | ff_hot | extracted core and routed logic |
+| function, LO over div4 at codes 0 and 63 | 3.99 to 4.01 | 4.000 to 4.0004 | ss_cold | extracted core |
+| wakeup | at most 100 ns | 30.39 ns | ss_hot | extracted core |
+| tuning_low, f at code 63 | at most 2.36 GHz | 2.307 GHz | ff_cold | extracted core |
+| tuning_high, f at code 0 | at least 2.52 GHz | 2.569 GHz | ss_hot | extracted core |
+| amplitude at codes 0 and 63 | 0.5 to 1.2 V peak | 0.745 to 1.043 V | ss_hot, ff_cold | extracted core |
+| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.12 dBc/Hz | ff_cold | extracted core |
+| pd_current, every pin, code 63 | at most 2 uA | 1.975 uA (macro 0.998 uA, logic 0.976 uA) | ff_hot | extracted core and routed logic |
 | active_current at code 32 | at most 5.6 mA | 3.79 mA | tt | extracted core |
-| calibrated_freq | at most 6 MHz | 3.49 MHz | ss_hot | model |
-| calibrated_freq_mismatch, 6 samples | at most 6 MHz | 3.17 MHz | tt | model |
-| model_agreement at codes 0, 32 and 63 | at most 1% | 0.319% | ss_cold | model against extracted core |
+| calibrated_freq, worst of 76 placements | at most 6 MHz | 4.31 MHz | ss_cold | model |
+| calibrated_freq_mismatch, 6 samples | at most 6 MHz | 3.89 MHz | tt, sample 1 | model |
+| model_agreement at codes 0, 32 and 63 | at most 1% | 0.051% | ff_cold | model against extracted core |
 | divider_start | at most 200 ns | 30.5 ns | ss_hot | extracted core |
 | bias_loop_stability | at least 60 deg | 79.8 deg | ss_cold | schematic |
 | logic_bench, failed cases of 19 | 0 | 0 | | RTL and model in Icarus |
 | logic_reset, unknown outputs | 0 | 0 of 7792 checks | | RTL in Icarus |
 | logic_slack, setup and hold, slow and fast, 5% derate | at least 0 ns | 0.103 ns (hold, fast, search block) | | routed logic |
 | logic_route, violations | 0 | 0 | | routed logic |
-| phase_noise_stretch | at most -115 dBc/Hz | -118.35 dBc/Hz (stretch, met) | ff_cold | extracted core |
-| wakeup_stretch | at most 30 ns | 30.4 ns (stretch, missed by 0.4 ns) | ss_hot | extracted core |
-| lo_swing (own), codes 0 and 63 | at least 0.3 V peak | 0.487 V | ff_hot | extracted core |
-| device_stress (own), codes 0 and 63 | at most 1.45 V | 1.333 V | ss_cold | extracted core |
-| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.788 to 1.073 V | ss_hot, ss_cold | extracted core |
-| boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.337 V | ss_cold | extracted core |
-| tail_step_error (own) | at most 0.1 LSB | 0.115 LSB (missed after three attempts, doc/attempts; listed) | ss_hot | extracted core |
+| phase_noise_stretch | at most -115 dBc/Hz | -118.12 dBc/Hz (stretch, met) | ff_cold | extracted core |
+| wakeup_stretch | at most 30 ns | 30.39 ns (stretch, missed by 0.39 ns; listed) | ss_hot | extracted core |
+| seed (own), tank peak in the first carrier period after release | 45 to 55 uV | 48.3 to 49.0 uV | ff_hot, ss_cold | extracted core |
+| lo_swing (own), codes 0 and 63 | at least 0.3 V peak | 0.483 V | ff_hot | extracted core |
+| device_stress (own), codes 0 and 63, settled | at most 1.45 V | 1.316 V | ff_cold | extracted core |
+| startup_stress (own), whole start-up at code 32 | at most 1.45 V | 1.329 V | ss_cold | extracted core |
+| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.748 to 1.046 V | ss_hot, ff_cold | extracted core |
+| boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.316 V | ff_cold | extracted core |
+| tail_step_error (own), settled | at most 0.1 LSB | 0.094 LSB | ss_hot | extracted core |
+| model_steps (own), model's steps at 7/8, 15/16, 31/32, 47/48 against the macro's | at most 0.05 LSB | 0.013 LSB | ff_hot | model against extracted core |
+| tuning_drift (own) | at most 50 ppm | 34.8 ppm | ff_cold | extracted core |
+| agreement_drift (own) | at most 50 ppm | 34.8 ppm | ff_cold | extracted core |
+| phase_noise_drift (own) | at most 50 ppm | 18.1 ppm | ss_hot | extracted core |
+| model_drift (own), the model's pair runs | at most 50 ppm | 11.7 ppm | ss_cold | extracted pair, schematic loads |
 | tie_distance (own), LU.b | at most 20 um | 6.01 um | | drawn GDS |
 | wide_space (own), margin | at least 0 um | 0.16 um | | drawn GDS |
 | bank_q (own), every bit on | at least 40 | 55.2 | ss_hot | extracted bank |
 | bank_stress (own) | at most 1.45 V | 1.334 V | ff_hot | extracted bank |
 | buffer_swing (own), 2.8 GHz | at least 0.3 V peak | 0.411 V | ff_hot | schematic buffer |
 | divider_ratio (own), 2.8 GHz | 3.99 to 4.01 | 4.000 | all | schematic divider |
-| tail_settle (own) | at most 30 ns | 16.8 ns | ss_hot | extracted tail |
+| tail_settle (own), released into the pair | at most 30 ns | 17.9 ns | ss_hot | extracted tail |
 | tail_mismatch (own), 6 samples, sigma/mean | at most 2% | 0.77% | tt | extracted tail |
 | tail_top_mismatch (own), 6 samples | at most 3.0 mA | 2.763 mA | ff_cold | extracted tail |
-| tail_bottom_mismatch (own), 6 samples | at least 1.85 mA | 2.507 mA | ss_hot | extracted tail |
+| tail_bottom_mismatch (own), 6 samples | at least 1.85 mA | 2.502 mA | ss_hot | extracted tail |
 | bank_step_mismatch (own), 6 samples | at least 0.5 LSB | 0.828 LSB | tt | extracted bank |
 | divider_mismatch (own), 6 samples | 3.99 to 4.01 | 5.0 in one sample (missed after three attempts, doc/attempts; listed) | ss_cold | schematic divider |
 | buffer_mismatch (own), 6 samples | at least 0.3 V peak | 0.417 V | ss_hot | schematic buffer |
 
 The table below gives the main figures at each corner from the same run.
 
-| Corner | Wake-up (ns) | f code 0 (GHz) | f code 63 (GHz) | Amplitude at codes 0, 63 (V) | Phase noise (dBc/Hz) | Step error (LSB) | Calibrated error (MHz) | Agreement (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 21.6 | 2.624 | 2.225 | 0.921, 0.931 | -120.6 | 0.060 | 3.04 | 0.223 |
-| ss_hot | 30.4 | 2.559 | 2.145 | 0.812, 0.766 | -119.7 | 0.115 | 3.49 | 0.165 |
-| ss_cold | 25.0 | 2.563 | 2.154 | 1.019, 1.008 | -122.0 | 0.071 | 3.40 | 0.319 |
-| ff_hot | 19.4 | 2.691 | 2.302 | 0.812, 0.832 | -118.5 | 0.031 | 2.68 | 0.173 |
-| ff_cold | 16.3 | 2.692 | 2.305 | 0.996, 1.041 | -118.4 | 0.069 | 2.88 | 0.071 |
+| Corner | Seed (uV) | Wake-up (ns) | f code 0 (GHz) | f code 63 (GHz) | Amplitude at codes 0, 63 (V) | Phase noise (dBc/Hz) | Step error (LSB) | Calibrated error (MHz) | Agreement (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 48.6 | 21.7 | 2.634 | 2.226 | 0.922, 0.929 | -120.6 | 0.065 | 3.74 | 0.037 |
+| ss_hot | 48.7 | 30.4 | 2.569 | 2.146 | 0.797, 0.745 | -119.9 | 0.094 | 4.28 | 0.044 |
+| ss_cold | 49.0 | 25.5 | 2.573 | 2.156 | 1.019, 1.002 | -121.9 | 0.082 | 4.31 | 0.048 |
+| ff_hot | 48.3 | 19.4 | 2.699 | 2.304 | 0.811, 0.830 | -118.5 | 0.040 | 3.54 | 0.046 |
+| ff_cold | 48.6 | 16.4 | 2.701 | 2.307 | 0.999, 1.043 | -118.1 | 0.059 | 3.38 | 0.051 |
 
-pd_current has 0.015 uA of margin, and the logic draws 0.966 uA of it, with
-ref_clk running. The same bench with the logic as one block gave 4.16 uA in the run
-of 72560bd, and with two footer switches in series it ran past the bench's 60
-minutes in the run of 6b1f16f.
+Against the run of b711f5b, which read its tuning and boundary figures after
+a release (the boundary codes 40 to 60 ns after it) at 4 ps steps of Gear's
+method, the settled figures moved: the step
+error at ss_hot went from 0.115 to 0.094 LSB and the row is met, the amplitude
+at ss_hot code 63 from 0.766 to 0.745 V, the frequencies up by 0.05 to 0.4%,
+and the model's agreement from 0.07 to 0.32% to 0.04 to 0.05%. The
+calibration error rose from 3.49 to 4.31 MHz, as the target is now placed on
+ordinary steps as well (section 3).
 
-The start-up bench logs the tank voltage where the decaying 50 uV seed turns
-into growth. With the boosted tail and the tail node pulled to vdd in
-power-down, the seed falls to 0.2 nV at ss_hot and 4 nV at tt before growth
-sets in, so the start rests on the simulator's small residuals there. `make
-reltol` was run at ss_hot, the slowest corner: the wake-up was 30.443 ns at
-reltol 1e-5 against 30.429 ns at 1e-4. The other corners were not rerun.
+pd_current has 0.025 uA of margin. The bench runs the macro (extracted core,
+buffer, divider) and the routed logic in decks of their own and adds every
+pin's current, each integrated over four whole ref_clk periods once the
+search block's ground has settled: 0.998 uA for the macro and 0.976 uA for
+the logic, with the last three periods at 1.9747, 1.9745 and 1.9743 uA and
+0.28 nA of change at most when the window is shifted.
+
+The start-up bench sets the 50 uV seed as charge: a 25 ps current pulse across
+the tank just before pd falls, of the tank's capacitance in power-down (from
+an .ac run in the same deck) times 50 uV, with no current in the coil. It
+reads 48.3 to 49.0 uV in the first carrier period. The seed then decays with
+a time constant of about 1 ns while the tail discharges the 10 pF tail
+capacitor that the pull-up holds at vdd in power-down, and growth at the
+carrier's rate is first logged at 8.1 ns from 64 nV at tt, 7.6 and 8.5 ns from
+0.21 and 0.19 uV at ff_hot and ff_cold, and 17.5 and 18.2 ns from 34 and
+10 nV at ss_cold and ss_hot. By then the seed has fallen at least 200-fold,
+so growth starts from what is left of it and from the simulator's small
+residuals once the pair has gain, not from the seed as set. Against the run of
+b711f5b, which held a larger seed as an initial condition at another time
+step, the wake-up moved by 0.01 to 0.08 ns at four corners and by 0.5 ns at
+ss_cold. `make reltol` was run at ss_hot, the slowest corner, with the charge
+seed: 30.45 ns against 30.39 ns at the bench's tolerance (0.2%). The other
+corners were not rerun.
 
 The drawn blocks' own configurations passed whole in the same CI run:
 signoff/pair.toml, signoff/tail.toml and signoff/bank.toml each ended in SIGNOFF
 PASS with DRC and LVS passed. The four planted faults (tests/faults/) were
 caught: the bank's substrate ties drawn under every fourth slot row fail
-tie_distance, the buffer's load resistors typed 1.5 um long fail buffer_swing,
-the logic keeping the nearer of its last two trials in time fails logic_bench
-(10 of 19 cases), and bit 4 of the bank one unit short fails calibrated_freq
-(7.3 MHz at ss_hot with the target in the middle of the 31/32 step).
+tie_distance (22.2 um), the buffer's load resistors typed 1.5 um long fail
+buffer_swing (0.210 V at ff_hot), the logic keeping the nearer of its last two
+trials in time fails logic_bench (10 of 19 cases), and bit 4 of the bank one
+unit short fails calibrated_freq (7.27 MHz at ss_hot, three of five corners
+over 6 MHz).
 
 ## 2. Phase noise
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The bench finds the code
-nearest 2.44 GHz itself, takes one steady-state transient there, and weights
-the .noise densities of the tank, of each pair device at 64 phases of the
-swing and of the tail at twice the carrier by the impulse sensitivity
-function. It adds two close-in terms: the tail's current noise at 1 MHz times
-the frequency pushing df/dI_tail, measured from a second steady run with
-0.2 mA more tail current, as K^2 S/(2 fm^2), and the pair's noise at 1 MHz
-weighted by the mean of its effective ISF. It leaves out supply and reference
-noise, AM-to-PM paths other than the pushing, and the buffer's and divider's
-noise beyond their load on the tank. The shares below come from the CI run of
-b711f5b, and doc/datasheet.rst plots each term against offset.
+nearest 2.44 GHz itself, starting from the typical ratio of the running to the
+small-signal frequency, takes one steady run there (16 ns from the running
+operating point with a charge kick, read in the last 4 ns), and weights the
+.noise densities of the tank, of each pair device at 64 phases of the swing
+and of the tail at twice the carrier by the impulse sensitivity function. It
+adds two close-in terms: the tail's current noise at 1 MHz times the frequency
+pushing df/dI_tail, measured from a second steady run with 0.2 mA more tail
+current, as K^2 S/(2 fm^2), and the pair's noise at 1 MHz weighted by the mean
+of its effective ISF. It leaves out supply and reference noise, AM-to-PM paths
+other than the pushing, and the buffer's and divider's noise beyond their load
+on the tank. It steers the tail's noise into the tank as from a current
+source, though the 10 pF tail capacitor makes the tail node close to an RF
+ground, and it leaves out the buffer's pushing through the shared reference;
+both are listed in signoff/pending (phase_noise_steering). The shares below
+come from the CI run of e76f98c, and doc/datasheet.rst plots each term against
+offset.
 
-| Term | tt, code 25 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
+| Term | tt, code 26 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
 |---|---|---|
-| Tank (coil, bank, loads) | -126.9, 24% | -129.2, 8% |
-| Pair, at the carrier | -132.5, 7% | -130.7, 6% |
-| Tail at twice the carrier | -125.7, 31% | -126.7, 15% |
-| Tail at 1 MHz through the pushing | -124.7, 39% | -119.8, 71% |
-| Pair at 1 MHz through the ISF's mean | -172.2, 0% | -179.1, 0% |
-| Total | -120.6 | -118.4 |
-| Pushing df/dI_tail | -6.7 MHz/mA | -11.0 MHz/mA |
+| Tank (coil, bank, loads) | -126.9, 23% | -129.3, 8% |
+| Pair, at the carrier | -132.4, 7% | -130.6, 6% |
+| Tail at twice the carrier | -125.8, 30% | -126.7, 14% |
+| Tail at 1 MHz through the pushing | -124.5, 40% | -119.5, 73% |
+| Pair at 1 MHz through the ISF's mean | -184.0, 0% | -170.5, 0% |
+| Total | -120.6 | -118.1 |
+| Pushing df/dI_tail | -6.9 MHz/mA | -11.4 MHz/mA |
 | Tail current noise at 1 MHz | 122 pA/rtHz | 131 pA/rtHz |
 
 ## 3. Model
@@ -174,7 +213,10 @@ times: once on the corner's own bank, with the target at 0.1 to 0.9 of the
 trimmed steps 15/16, 31/32 and 47/48, and on the four largest ordinary steps
 (one for each tail setting) at 0.1 to 0.9 and at 0.40 to 0.60 in steps of
 0.02, where the count's one-count error decides between two codes.
-cal_err_mhz is the worst of all placements, and a note names it. The tuning
+cal_err_mhz is the worst of all placements, and a note names it. A denser
+sweep at ss_hot outside CI, with every ordinary step at 0.40 to 0.60, found
+4.37 MHz at 53/54 and 0.57, against the bench's 4.28 MHz there, so the
+bench's figure can read about 0.1 MHz under the worst placement. The tuning
 bench runs the same block runs and prints the model's steps at 7/8, 15/16,
 31/32 and 47/48 beside the whole macro's (row model_steps). The agreement bench
 compares the model with the whole macro at codes 0, 32 and 63, from steady runs
@@ -281,11 +323,15 @@ recorded in doc/crossings.rst.
 
 ## 8. Run time
 
-The run of .ci/run on a fresh clone of commit b711f5b, with an empty HOME on
-8 cores, took 2759 s of wall time, of which the spec check of
-signoff/baftank.toml took 2121 s and its planted faults 302 s. This is over
-the 30 minutes aimed at, which signoff/pending lists. The whole-macro
-benches dominate: on the extracted core a 100 ns transient takes about 3
-CPU-minutes, the boundary bench runs eight 60 ns transients at each corner
-(about 17 minutes a corner), and pd_current with the logic's gate-level
-netlists takes 25 to 60 minutes on a loaded machine.
+The run of .ci/run on a fresh clone of commit e76f98c, with an empty HOME on
+8 cores, took 1533 s of wall time and printed 131.7 CPU-minutes (user 130.1,
+system 1.5) for itself and every child, against the 150 CPU-minutes that
+CI's two hours allow on two cores. The spec check of signoff/baftank.toml took
+846 s of wall time and its planted faults 397 s. Each ngspice run uses one
+thread, so a bench's wall time in its run folder (first command file to last
+output) stands near its CPU time: the longest are tuning at 6.3 to 7.0
+minutes a corner (ten codes), pd_current at 6.7 minutes, agreement at 3.2 to
+3.4, startup at 2.5 to 3.1, the model at about 2.2 for each corner and sample
+(eleven run folders) and phase noise at 1.4 to 2.1. No bench takes 15
+CPU-minutes at any corner, and the wall time is under the project's aim of 30
+minutes on 8 cores. The run was not repeated on a two-core machine.
