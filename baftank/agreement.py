@@ -6,16 +6,10 @@
 import os
 import sys
 
-from baftank import model_params, model_sim, steady
+from baftank import measure, model_params, model_sim, steady
 from baftank.measure import MeasureError
 
 CODES = (0, 32, 63)
-
-
-def macro_frequencies(folder):
-    """Steady frequency and drift of the whole macro at each code."""
-    runs = steady.run(folder, CODES, "macro", ["v(xvco.la)", "v(xvco.lb)"], {"vd": "v(xvco.la) - v(xvco.lb)"})
-    return {code: steady.tank_figures(time, wave["vd"]) for code, (time, wave) in runs.items()}
 
 
 def disagreement(model, macro):
@@ -26,31 +20,26 @@ def disagreement(model, macro):
     return 100 * abs(model[worst] / macro[worst] - 1), worst
 
 
+def bench(folder):
+    model_params.extract(folder)
+    model = model_sim.frequencies(folder, os.path.join(folder, "model.params"), CODES)
+    figures = steady.tank(folder, CODES, "macro")
+    macro = {code: figures[code]["frequency"] for code in CODES}
+    for code in CODES:
+        print(f"drift_code{code}_ppm = {figures[code]['drift_ppm']:.3g}")
+        print(f"model_f{code}_ghz = {model[code] / 1e9:.5f}")
+        print(f"macro_f{code}_ghz = {macro[code] / 1e9:.5f}")
+        print(f"agree_code{code}_pct = {100 * (model[code] / macro[code] - 1):.3f}")
+    worst, code = disagreement(model, macro)
+    print(f"agree_pct = {worst:.3f}")
+    print(f"agree_worst_code = {code}")
+    drift, code = steady.worst_drift({code: figures[code]["drift_ppm"] for code in CODES})
+    print(f"drift_ppm = {drift:.3g}")
+    print(f"note: the largest frequency drift is at code {code}")
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
-    try:
-        model_params.extract(folder)
-        model = model_sim.frequencies(folder, os.path.join(folder, "model.params"), CODES)
-        figures = macro_frequencies(folder)
-        macro = {code: figures[code]["frequency"] for code in CODES}
-        for code in CODES:
-            print(f"drift_code{code}_ppm = {figures[code]['drift_ppm']:.3g}")
-            print(f"model_f{code}_ghz = {model[code] / 1e9:.5f}")
-            print(f"macro_f{code}_ghz = {macro[code] / 1e9:.5f}")
-            print(f"agree_code{code}_pct = {100 * (model[code] / macro[code] - 1):.3f}")
-        worst, code = disagreement(model, macro)
-        print(f"agree_pct = {worst:.3f}")
-        print(f"agree_worst_code = {code}")
-        drift, code = steady.worst_drift({code: figures[code]["drift_ppm"] for code in CODES})
-        print(f"drift_ppm = {drift:.3g}")
-        print(f"note: the largest frequency drift is at code {code}")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(bench)
 
 
 if __name__ == "__main__":

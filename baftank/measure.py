@@ -5,12 +5,31 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
 
 class MeasureError(Exception):
     """A waveform is missing, garbled or too short to measure."""
+
+
+def run_command(body):
+    """Exit status of a command bench whose body takes signoff's run folder.
+
+    1 when SIGNOFF_DIR is not a folder or the body raises MeasureError, whose
+    message goes to stderr; 0 when the body has printed its figures.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
+        return 1
+    try:
+        body(folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # =============================================================================

@@ -6,7 +6,7 @@
 import os
 import sys
 
-from baftank import model_params, model_sim
+from baftank import measure, model_params, model_sim
 from baftank.measure import MeasureError
 
 INCLUDED = (
@@ -32,43 +32,38 @@ def worst(calibrations):
     return abs(calibrations[name][1]), name
 
 
+def bench(folder):
+    model_params.extract(folder)
+    params = os.path.join(folder, "model.params")
+    rows = model_sim.code_table(folder, params)
+    frequencies = {code: row[0] for code, row in rows.items()}
+    steps = model_sim.boundary_steps(frequencies)
+    placements = model_sim.placements(frequencies)
+    calibrations = model_sim.calibrate(folder, params, placements)
+    for mechanism in INCLUDED:
+        print(f"note: the model includes {mechanism}")
+    for mechanism in LEFT_OUT:
+        print(f"note: the model leaves out {mechanism}")
+    print(f"model_f0_ghz = {rows[0][0] / 1e9:.5f}")
+    print(f"model_f63_ghz = {rows[63][0] / 1e9:.5f}")
+    for code, size in steps.items():
+        print(f"model_step_{code}_{code + 1}_lsb = {size:.4f}")
+    ordinary = sorted({low for _, low, _ in placements} - set(model_sim.TRIMMED))
+    print(f"note: the target is also placed inside the largest ordinary steps, from code "
+          f"{', '.join(str(low) for low in ordinary)}")
+    print(f"model_placements = {len(calibrations)}")
+    for name, (code, error) in calibrations.items():
+        print(f"cal_{name}_code = {code}")
+        print(f"cal_{name}_mhz = {error:.4f}")
+    error, name = worst(calibrations)
+    print(f"cal_err_mhz = {error:.4f}")
+    code = calibrations[name][0]
+    print(f"note: the worst calibration is {name}, which ends at code {code} "
+          f"{calibrations[name][1]:+.4f} MHz from 2.44 GHz")
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
-    try:
-        model_params.extract(folder)
-        params = os.path.join(folder, "model.params")
-        rows = model_sim.code_table(folder, params)
-        frequencies = {code: row[0] for code, row in rows.items()}
-        steps = model_sim.boundary_steps(frequencies)
-        placements = model_sim.placements(frequencies)
-        calibrations = model_sim.calibrate(folder, params, placements)
-        for mechanism in INCLUDED:
-            print(f"note: the model includes {mechanism}")
-        for mechanism in LEFT_OUT:
-            print(f"note: the model leaves out {mechanism}")
-        print(f"model_f0_ghz = {rows[0][0] / 1e9:.5f}")
-        print(f"model_f63_ghz = {rows[63][0] / 1e9:.5f}")
-        for code, size in steps.items():
-            print(f"model_step_{code}_{code + 1}_lsb = {size:.4f}")
-        ordinary = sorted({low for _, low, _ in placements} - set(model_sim.TRIMMED))
-        print(f"note: the target is also placed inside the largest ordinary steps, from code "
-              f"{', '.join(str(low) for low in ordinary)}")
-        print(f"model_placements = {len(calibrations)}")
-        for name, (code, error) in calibrations.items():
-            print(f"cal_{name}_code = {code}")
-            print(f"cal_{name}_mhz = {error:.4f}")
-        error, name = worst(calibrations)
-        print(f"cal_err_mhz = {error:.4f}")
-        code = calibrations[name][0]
-        print(f"note: the worst calibration is {name}, which ends at code {code} "
-              f"{calibrations[name][1]:+.4f} MHz from 2.44 GHz")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(bench)
 
 
 if __name__ == "__main__":

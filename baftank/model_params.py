@@ -8,7 +8,7 @@ import os
 
 import numpy as np
 
-from baftank import measure, spice
+from baftank import measure, spice, steady
 from baftank.measure import MeasureError
 
 F_REF          = 2.44e9
@@ -321,8 +321,7 @@ def settled(drifts, limit=DRIFT_LIMIT):
     """Largest drift magnitude in ppm and its code; fails above the limit."""
     if not drifts:
         raise MeasureError("no oscillation runs")
-    code = max(drifts, key=lambda key: abs(drifts[key]))
-    worst = abs(drifts[code])
+    worst, code = steady.worst_drift(drifts)
     if not worst <= limit:
         raise MeasureError(f"code {code} drifts {drifts[code]:.1f} ppm between the last two windows, "
                            f"more than {limit} ppm, so its frequency has not settled")
@@ -365,11 +364,15 @@ def tail_rise(folder):
 # All parameters
 # =============================================================================
 
+def within_setting(first, last, code):
+    """A figure taken at the first and last code of code's tail setting, in a line between them."""
+    return first + (last - first) * (code & 7) / 7
+
+
 def swing_capacitance(values, code):
     """Pair and large-signal excess, from the setting's first to its last code in a line."""
-    setting, place = code >> 3, (code & 7) / 7
-    first, last = values[f"c_first{setting}"], values[f"c_last{setting}"]
-    return first + (last - first) * place
+    setting = code >> 3
+    return within_setting(values[f"c_first{setting}"], values[f"c_last{setting}"], code)
 
 
 def tank_frequency(values, code, swing=None):
@@ -441,8 +444,7 @@ def extract(folder, log=print):
     if rate <= 0:
         raise MeasureError("the pair's small-signal conductance does not overcome the tank's load")
     rise = tail_rise(folder)
-    first, last = (found[8 * WAKE_SETTING + end][1] for end in ENDS)
-    amplitude = first + (last - first) * (code & 7) / 7
+    amplitude = within_setting(*(found[8 * WAKE_SETTING + end][1] for end in ENDS), code)
     values["t_wake"] = rise + math.log(0.8 * amplitude / SEED) / rate
     log(f"model_tail_rise_ns = {rise * 1e9:.3f}")
 

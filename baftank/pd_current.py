@@ -127,16 +127,10 @@ def simulate(folder, name, title, lines):
 
 def macro_deck(folder):
     """The analog macro, running at code 63 and then in power-down."""
-    drive_path = os.path.join(spice.ROOT, "benches", "macro_drive.sp")
-    with open(drive_path) as handle:
-        drive = handle.read()
-    if "xvco" not in drive:
-        raise MeasureError(f"{drive_path}: no macro instance")
     stop = RUNNING + MACRO_SETTLE + (WINDOW_PERIODS + 1) * REF_PERIOD
     lines = spice.corner_preamble() + spice.macro_text().splitlines()
-    lines += [f".param code={CODE}", ".param held=0", ".param release=100p", f".param pd_at={RUNNING:.3e}",
-              f".param kick_at={steady.KICK_AT:.3e}", f".param kickq={steady.kick_charge(CODE):.6e}"]
-    lines += drive.splitlines()
+    lines += steady.drive_params(CODE, pd_at=RUNNING)
+    lines += steady.drive_lines()
     counting, columns = integrators({
         "q_supply": [("vsup", -1)],
         "q_iref":   [("viref", 1)],
@@ -284,50 +278,45 @@ def summary(decks):
     return figures
 
 
+def bench(folder):
+    vdd = float(spice.required("SIGNOFF_VDD"))
+    macro = macro_deck(folder)
+    logic = logic_deck(folder)
+
+    swing = oscillated(macro[0], macro[1]["vd"], RUNNING)
+    print(f"running_vd_peak_v = {swing:.4f}")
+    if swing < RUNNING_VPK:
+        raise MeasureError(f"the tank swung {swing:.3f} V before power-down, so it never ran")
+    code, busy, done = held_code(logic[1], vdd)
+    print(f"held_code = {code}")
+    if (code, busy, done) != (CODE, 0, 1):
+        raise MeasureError(f"the hold block ended at code {code}, busy {busy}, cal_done {done}")
+
+    drift = quiet_drift(logic[0], logic[1]["q_supply"], QUIET)
+    print(f"logic_vgnd_v = {np.interp(QUIET, logic[0], logic[1]['vgnd']):.4f}")
+    print(f"i_pd_logic_quiet_drift_na = {drift * 1e9:.3f}")
+
+    figures = summary({"macro": macro, "logic": logic})
+    for name, value in figures.items():
+        if name in ("i_pd_settle", "i_pd_shift"):
+            print(f"{name}_na = {value * 1e9:.3f}")
+        else:
+            print(f"{name}_ua = {value * 1e6:.5f}")
+    print(f"note: i_pd_ua is the mean over the last {WINDOW_PERIODS} ref_clk periods of each deck. "
+          "Periods 1 to 3 are the last three, and period 3 ends the run.")
+    print("note: the macro deck counts the supply, iref, pd and the code pins, driven high through "
+          f"{CODE_DRIVER:g} ohm, after {RUNNING * 1e9:g} ns of running. It takes off the charge of div4's load.")
+    print("note: the logic deck counts the supply, pd, ref_clk, rst_n, cal_start and div4, held low, "
+          "of both logic blocks and the footer. It takes off the charge of the code pins' load. "
+          f"The clock starts {QUIET * 1e6:g} us after pd, once the search block's ground has settled.")
+    worst = max(figures["i_pd_settle"], figures["i_pd_shift"], abs(drift)) * 1e9
+    if worst >= SETTLED_NA:
+        raise MeasureError(f"the last periods, shifted windows or the logic's last microsecond "
+                           f"before the clock differ by {worst:.2f} nA, not settled to {SETTLED_NA} nA")
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
-    try:
-        vdd = float(spice.required("SIGNOFF_VDD"))
-        macro = macro_deck(folder)
-        logic = logic_deck(folder)
-
-        swing = oscillated(macro[0], macro[1]["vd"], RUNNING)
-        print(f"running_vd_peak_v = {swing:.4f}")
-        if swing < RUNNING_VPK:
-            raise MeasureError(f"the tank swung {swing:.3f} V before power-down, so it never ran")
-        code, busy, done = held_code(logic[1], vdd)
-        print(f"held_code = {code}")
-        if (code, busy, done) != (CODE, 0, 1):
-            raise MeasureError(f"the hold block ended at code {code}, busy {busy}, cal_done {done}")
-
-        drift = quiet_drift(logic[0], logic[1]["q_supply"], QUIET)
-        print(f"logic_vgnd_v = {np.interp(QUIET, logic[0], logic[1]['vgnd']):.4f}")
-        print(f"i_pd_logic_quiet_drift_na = {drift * 1e9:.3f}")
-
-        figures = summary({"macro": macro, "logic": logic})
-        for name, value in figures.items():
-            if name in ("i_pd_settle", "i_pd_shift"):
-                print(f"{name}_na = {value * 1e9:.3f}")
-            else:
-                print(f"{name}_ua = {value * 1e6:.5f}")
-        print(f"note: i_pd_ua is the mean over the last {WINDOW_PERIODS} ref_clk periods of each deck. "
-              "Periods 1 to 3 are the last three, and period 3 ends the run.")
-        print("note: the macro deck counts the supply, iref, pd and the code pins, driven high through "
-              f"{CODE_DRIVER:g} ohm, after {RUNNING * 1e9:g} ns of running. It takes off the charge of div4's load.")
-        print("note: the logic deck counts the supply, pd, ref_clk, rst_n, cal_start and div4, held low, "
-              "of both logic blocks and the footer. It takes off the charge of the code pins' load. "
-              f"The clock starts {QUIET * 1e6:g} us after pd, once the search block's ground has settled.")
-        worst = max(figures["i_pd_settle"], figures["i_pd_shift"], abs(drift)) * 1e9
-        if worst >= SETTLED_NA:
-            raise MeasureError(f"the last periods, shifted windows or the logic's last microsecond "
-                               f"before the clock differ by {worst:.2f} nA, not settled to {SETTLED_NA} nA")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(bench)
 
 
 if __name__ == "__main__":

@@ -24,9 +24,6 @@ PUSH = 0.2e-3
 # average in oscillation.
 RUNNING_RATIO = 1.0125
 
-# Frequency drift of each steady run, by its tag
-DRIFTS = {}
-
 
 # =============================================================================
 # Code search on the small-signal tank
@@ -75,20 +72,19 @@ def around(code, reach):
 # Steady-state waveform
 # =============================================================================
 
-def steady_state(folder, code, push=0.0, tag="steady"):
-    """Steady oscillation at one code, with push amperes more tail current."""
+def steady_state(folder, code, drifts, push=0.0, tag="steady"):
+    """Steady oscillation at one code, with push amperes more tail current; its drift goes into drifts."""
     traces = {"vla": "v(xvco.la)", "vlb": "v(xvco.lb)", "vtail": "v(xvco.tail)", "isup": "-i(vsup)"}
-    runs = steady.run(folder, [code], tag, ["v(xvco.la)", "v(xvco.lb)", "v(xvco.tail)", "i(vsup)"], traces,
-                      extra=[f"ipush xvco.tail 0 dc {push:.6e}"],
+    runs = steady.run(folder, [code], tag, traces, extra=[f"ipush xvco.tail 0 dc {push:.6e}"],
                       title="steady oscillation for the phase-noise estimate")
     time, wave = runs[code]
     figures = steady.tank_figures(time, wave["vla"] - wave["vlb"])
-    DRIFTS[f"{tag}_code{code}"] = figures["drift_ppm"]
+    drifts[f"{tag}_code{code}"] = figures["drift_ppm"]
     wave["supply"] = measure.average(time, wave["isup"], time[-1] - steady.WINDOW, time[-1])
     return time, wave, figures["frequency"]
 
 
-def search(folder):
+def search(folder, drifts):
     """Code whose running frequency lies nearest 2.44 GHz, with its waveform.
 
     The small-signal peak is found for every candidate code, and the first
@@ -100,7 +96,7 @@ def search(folder):
     first = interpolate_code(known, TARGET / RUNNING_RATIO)
     known.update(resonance(folder, around(first, 2), "first"))
     code = nearest_code({c: f * RUNNING_RATIO for c, f in known.items()})
-    time, wave, frequency = steady_state(folder, code)
+    time, wave, frequency = steady_state(folder, code, drifts)
 
     scale = frequency / known[code]
     second = interpolate_code(known, TARGET / scale)
@@ -110,7 +106,7 @@ def search(folder):
     better = nearest_code({c: f * scale for c, f in known.items()})
     if better != code:
         code = better
-        time, wave, frequency = steady_state(folder, code)
+        time, wave, frequency = steady_state(folder, code, drifts)
     return code, time, wave, frequency
 
 
@@ -270,14 +266,15 @@ def write_curve(path, offsets, curve):
             handle.write(",".join([f"{offset:.6e}"] + [f"{curve[name][index]:.2f}" for name in names]) + "\n")
 
 
-def pushing(folder, code, nominal):
+def pushing(folder, code, nominal, drifts):
     """df/dI_tail at the code, from a second steady run with more tail current."""
-    _, pushed, frequency = steady_state(folder, code, PUSH, "pushed")
+    _, pushed, frequency = steady_state(folder, code, drifts, PUSH, "pushed")
     return isf.frequency_pushing((nominal[1], nominal[0]), (pushed["supply"], frequency))
 
 
 def estimate(folder):
-    code, time, wave, frequency = search(folder)
+    drifts = {}
+    code, time, wave, frequency = search(folder, drifts)
     grid, gamma, peak = isf.impulse_sensitivity(time, wave["vla"] - wave["vlb"], frequency)
     phases = grid[:: len(grid) // PHASES]
     gamma = gamma[:: len(grid) // PHASES]
@@ -293,7 +290,7 @@ def estimate(folder):
     at = offset_index(offsets)
     s_tail_slow = tail_slow[at]
     s_tank, inductance = tank_density(folder, code, frequency)
-    k_push = pushing(folder, code, (frequency, wave["supply"]))
+    k_push = pushing(folder, code, (frequency, wave["supply"]), drifts)
 
     capacitance = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
     q_max = capacitance * peak
@@ -323,9 +320,9 @@ def estimate(folder):
     print(f"pn_c_diff_ff = {capacitance * 1e15:.1f}")
     print(f"pn_push_mhz_per_ma = {k_push / 1e9:.4f}")
     print(f"pn_tail_noise_1mhz_pa = {math.sqrt(s_tail_slow) * 1e12:.2f}")
-    for tag, drift in DRIFTS.items():
+    for tag, drift in drifts.items():
         print(f"drift_{tag}_ppm = {drift:.3g}")
-    drift, tag = steady.worst_drift(DRIFTS)
+    drift, tag = steady.worst_drift(drifts)
     print(f"drift_ppm = {drift:.3g}")
     whole = sum(10 ** (term / 10) for term in terms.values())
     for name, term in terms.items():
@@ -334,16 +331,7 @@ def estimate(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
-    try:
-        estimate(folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(estimate)
 
 
 if __name__ == "__main__":

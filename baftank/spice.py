@@ -108,9 +108,8 @@ def steady_drive():
 STEP = 4e-12
 METHOD = "trap"
 
-# Charge that starts a steady run near its final swing, about 0.9 V across
-# the 1 pF tank. It enters as a current pulse, so no coil current is released.
-KICK_CHARGE = 0.9e-12
+# Charge moved across a tank by a current pulse, so that no coil current is
+# released as an initial condition on the tank would
 PULSE = 20e-12
 EDGE = 5e-12
 

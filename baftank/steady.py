@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import re
 
 from baftank import measure, spice
 from baftank.measure import MeasureError
@@ -41,7 +42,21 @@ def drive_lines():
     return lines
 
 
-def deck(codes, tag, saves, traces, extra=(), run=RUN, step=spice.STEP):
+def drive_params(code, pd_at=1):
+    """Parameters of macro_drive.sp for a running start at a code, kicked, with pd asserted at pd_at."""
+    return [f".param code={code}", ".param held=0", ".param release=100p", f".param pd_at={pd_at:.3e}",
+            f".param kick_at={KICK_AT:.3e}", f".param kickq={kick_charge(code):.6e}"]
+
+
+def probes(traces):
+    """The node voltages and source currents that the trace expressions read, each once."""
+    found = [probe for expression in traces.values() for probe in re.findall(r"\b[vi]\([^()]*\)", expression)]
+    if not found:
+        raise MeasureError("the traces read no voltage or current")
+    return list(dict.fromkeys(found))
+
+
+def deck(codes, tag, traces, extra=(), run=RUN, step=spice.STEP):
     """Deck lines that run the macro at each code and write tag_CODE.txt.
 
     traces maps each written column to its expression.
@@ -49,8 +64,7 @@ def deck(codes, tag, saves, traces, extra=(), run=RUN, step=spice.STEP):
     if not codes:
         raise MeasureError("no codes to run")
     lines = spice.corner_preamble() + spice.macro_text().splitlines()
-    lines += [f".param code={codes[0]}", ".param held=0", ".param release=100p", ".param pd_at=1",
-              f".param kick_at={KICK_AT:.3e}", f".param kickq={kick_charge(codes[0]):.6e}"]
+    lines += drive_params(codes[0])
     lines += drive_lines() + list(extra)
     # The running operating point failed at ss_cold (codes 17 and 63) through
     # gmin and source stepping, and the transient operating point then ran
@@ -58,7 +72,7 @@ def deck(codes, tag, saves, traces, extra=(), run=RUN, step=spice.STEP):
     # Newton converge directly.
     lines += [".option rshunt=1e12", ".nodeset v(div4)=0"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
-              "save " + " ".join(saves)]
+              "save " + " ".join(probes(traces))]
     for code in codes:
         lines += [f"alterparam code={code}", f"alterparam kickq={kick_charge(code):.6e}", "reset"]
         lines += spice.transient(run, step)
@@ -67,10 +81,10 @@ def deck(codes, tag, saves, traces, extra=(), run=RUN, step=spice.STEP):
     return lines + [".endc"]
 
 
-def run(folder, codes, tag, saves, traces, extra=(), title="steady oscillation of the whole macro", run=RUN,
+def run(folder, codes, tag, traces, extra=(), title="steady oscillation of the whole macro", run=RUN,
         step=spice.STEP):
     """Run the deck and return each code's waveforms as (time, columns)."""
-    spice.run(folder, tag, title, deck(codes, tag, saves, traces, extra, run, step))
+    spice.run(folder, tag, title, deck(codes, tag, traces, extra, run, step))
     found = {}
     for code in codes:
         found[code] = measure.read_wrdata(os.path.join(folder, f"{tag}_{code}.txt"), list(traces))
@@ -88,6 +102,12 @@ def tank_figures(time, differential):
     earlier = measure.settled_amplitude(time, differential, time[-1] - 2 * WINDOW, time[-1] - WINDOW)
     return {"frequency": frequency, "drift_ppm": drift, "amplitude": amplitude,
             "amplitude_drift_pct": 100 * (amplitude / earlier - 1)}
+
+
+def tank(folder, codes, tag, step=spice.STEP):
+    """Tank figures of steady runs at each code, the tank's voltages alone saved."""
+    runs = run(folder, codes, tag, {"vd": "v(xvco.la) - v(xvco.lb)"}, step=step)
+    return {code: tank_figures(time, wave["vd"]) for code, (time, wave) in runs.items()}
 
 
 def worst_drift(drifts):

@@ -3,34 +3,22 @@
 # Steady frequency at the common step against half of it
 # =============================================================================
 
-import os
 import sys
 
-from baftank import spice, steady
-from baftank.measure import MeasureError
+from baftank import measure, spice, steady
 
 CODES = (0, 63)
 LIMIT_PCT = 0.05
 
 
 def frequencies(folder, step, tag):
-    runs = steady.run(folder, CODES, tag, ["v(xvco.la)", "v(xvco.lb)"], {"vd": "v(xvco.la) - v(xvco.lb)"},
-                      step=step)
-    return {code: steady.tank_figures(time, wave["vd"])["frequency"] for code, (time, wave) in runs.items()}
+    return {code: figures["frequency"] for code, figures in steady.tank(folder, CODES, tag, step).items()}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
+def bench(folder):
     common = spice.STEP
-    try:
-        full = frequencies(folder, common, "full")
-        half = frequencies(folder, common / 2, "half")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    full = frequencies(folder, common, "full")
+    half = frequencies(folder, common / 2, "half")
     worst = 0.0
     for code in CODES:
         error = 100 * (full[code] / half[code] - 1)
@@ -41,7 +29,10 @@ def main():
     print(f"step_error_pct = {worst:.4f}")
     print(f"note: {spice.METHOD} steps of {common * 1e12:.0f} ps against {common * 5e11:.0f} ps, "
           f"limit {LIMIT_PCT}% at each code")
-    return 0
+
+
+def main():
+    return measure.run_command(bench)
 
 
 if __name__ == "__main__":

@@ -7,15 +7,12 @@ import os
 import sys
 
 from baftank import measure, model_params, model_sim, steady
-from baftank.measure import MeasureError
 from baftank.post import device_voltages, report, supply
 
 ENDS = (0, 63)
-BOUNDARIES = (7, 15, 31, 47)
-CODES = (0, 7, 8, 15, 16, 31, 32, 47, 48, 63)
+BOUNDARIES = model_sim.BOUNDARIES
+CODES = (ENDS[0],) + model_sim.STEP_CODES + (ENDS[1],)
 
-SAVES = ["v(xvco.la)", "v(xvco.lb)", "v(lo_p)", "v(lo_n)", "v(div4)", "v(xvco.tail)", "v(xvco.xbuf.tail)",
-         "v(xvco.xdiv.gate_p)", "v(xvco.xdiv.front_p)", "v(xvco.xdiv.gate_n)", "v(xvco.xdiv.front_n)"]
 TRACES = {
     "vd":       "v(xvco.la) - v(xvco.lb)",
     "vlo":      "v(lo_p) - v(lo_n)",
@@ -70,49 +67,43 @@ def print_code(code, found, prefix):
 def model_steps(folder):
     """The model's steps at the tail boundaries, from its own block runs at this corner."""
     model_params.extract(folder, log=lambda line: None)
-    params = os.path.join(folder, "model.params")
-    frequencies = model_sim.frequencies(folder, params, CODES[1:-1])
-    return measure.step_errors(frequencies, BOUNDARIES)
+    sizes = model_sim.step_sizes(folder, os.path.join(folder, "model.params"))
+    return {code: size - 1 for code, size in sizes.items()}
+
+
+def bench(folder):
+    vdd = supply()
+    runs = steady.run(folder, CODES, "tuning", TRACES)
+    print(f"note: each code runs {steady.RUN * 1e9:.0f} ns from a running operating point and a charge kick; "
+          f"figures come from the last {2 * steady.WINDOW * 1e9:.0f} ns, frequency and amplitude from the last "
+          f"{steady.WINDOW * 1e9:.0f} ns, drift against the {steady.WINDOW * 1e9:.0f} ns before")
+    found = {}
+    for code in CODES:
+        time, wave = runs[code]
+        found[code] = code_figures(time, wave, vdd)
+        print_code(code, found[code], "" if code in ENDS else "boundary_")
+    drift, code = steady.worst_drift({code: found[code]["drift_ppm"] for code in CODES})
+    report("drift_ppm", drift, digits=3)
+    print(f"note: the largest frequency drift is at code {code}")
+
+    # Steps beside the tail steps, macro against model
+    frequencies = {code: found[code]["frequency"] for code in CODES[1:-1]}
+    errors = measure.step_errors(frequencies, BOUNDARIES)
+    model = model_steps(folder)
+    differences = {}
+    for code in BOUNDARIES:
+        report(f"step_{code}_{code + 1}_mhz", (frequencies[code] - frequencies[code + 1]) / 1e6)
+        report(f"step_error_{code}_{code + 1}_lsb", errors[code])
+        report(f"model_step_error_{code}_{code + 1}_lsb", model[code])
+        differences[code] = model[code] - errors[code]
+    report("step_error_lsb", max(abs(error) for error in errors.values()))
+    worst = max(differences, key=lambda code: abs(differences[code]))
+    report("model_step_diff_lsb", abs(differences[worst]), digits=3)
+    print(f"note: model and macro steps differ most at {worst}/{worst + 1}")
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        print("error: SIGNOFF_DIR is not a folder", file=sys.stderr)
-        return 1
-    try:
-        vdd = supply()
-        runs = steady.run(folder, CODES, "tuning", SAVES, TRACES)
-        print(f"note: each code runs {steady.RUN * 1e9:.0f} ns from a running operating point and a charge kick; "
-              f"figures come from the last {2 * steady.WINDOW * 1e9:.0f} ns, frequency and amplitude from the last "
-              f"{steady.WINDOW * 1e9:.0f} ns, drift against the {steady.WINDOW * 1e9:.0f} ns before")
-        found = {}
-        for code in CODES:
-            time, wave = runs[code]
-            found[code] = code_figures(time, wave, vdd)
-            print_code(code, found[code], "" if code in ENDS else "boundary_")
-        drift, code = steady.worst_drift({code: found[code]["drift_ppm"] for code in CODES})
-        report("drift_ppm", drift, digits=3)
-        print(f"note: the largest frequency drift is at code {code}")
-
-        # Steps beside the tail steps, macro against model
-        frequencies = {code: found[code]["frequency"] for code in CODES[1:-1]}
-        errors = measure.step_errors(frequencies, BOUNDARIES)
-        model = model_steps(folder)
-        differences = {}
-        for code in BOUNDARIES:
-            report(f"step_{code}_{code + 1}_mhz", (frequencies[code] - frequencies[code + 1]) / 1e6)
-            report(f"step_error_{code}_{code + 1}_lsb", errors[code])
-            report(f"model_step_error_{code}_{code + 1}_lsb", model[code])
-            differences[code] = model[code] - errors[code]
-        report("step_error_lsb", max(abs(error) for error in errors.values()))
-        worst = max(differences, key=lambda code: abs(differences[code]))
-        report("model_step_diff_lsb", abs(differences[worst]), digits=3)
-        print(f"note: model and macro steps differ most at {worst}/{worst + 1}")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(bench)
 
 
 if __name__ == "__main__":

@@ -262,3 +262,21 @@ def test_settled_frequency_needs_two_windows():
     time = sampled(15e-9)
     with pytest.raises(MeasureError):
         measure.settled_frequency(time, np.sin(2 * math.pi * F0 * time), 15e-9, 10e-9)
+
+
+def test_command_reports_its_folder_and_errors(tmp_path, monkeypatch, capsys):
+    seen = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.run_command(seen.append) == 0
+    assert seen == [str(tmp_path)]
+
+    def failing(folder):
+        raise MeasureError("no waveform")
+    assert measure.run_command(failing) == 1
+    assert "error: no waveform" in capsys.readouterr().err
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "missing"))
+    assert measure.run_command(seen.append) == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert measure.run_command(seen.append) == 1
+    assert seen == [str(tmp_path)]

@@ -39,3 +39,10 @@ def test_tank_figures_of_growing_sine():
 def test_kick_grows_with_code():
     assert steady.kick_charge(63) > steady.kick_charge(0) > 0
     assert steady.kick_charge(0) == pytest.approx(steady.SWING * steady.C_CODE0)
+
+
+def test_probes_are_read_from_the_traces_once_each():
+    traces = {"vd": "v(xvco.la) - v(xvco.lb)", "la": "v(xvco.la)", "isup": "-i(vsup)"}
+    assert steady.probes(traces) == ["v(xvco.la)", "v(xvco.lb)", "i(vsup)"]
+    with pytest.raises(MeasureError):
+        steady.probes({"k": "2 * 3"})
