@@ -99,8 +99,8 @@ cause and the fix.
        and above again.
    * - tuning bench
      - The code-63 run overwrote the code-0 waveform file.
-     - ngspice read `$code.txt` as one variable name, so both runs wrote a
-       file named tuning_.
+     - ngspice read ``$code.txt`` as one variable name, so both runs wrote a
+       file named ``tuning_``.
      - The loop variable is written `{$code}`.
    * - block benches
      - signoff judged ngspice's own `meas` lines as figures, and a measure
@@ -378,6 +378,23 @@ cause and the fix.
        the kick at tt. Its cause was not traced.
      - Runs of 16 ns, read in the windows 8 to 12 and 12 to 16 ns. The
        largest drift at tt became 19 ppm.
+   * - steady benches
+     - The running operating point failed at ss_cold at codes 17 and 63,
+       and ngspice fell back to a transient operating point that ran the
+       oscillator.
+     - Newton did not converge through gmin and source stepping with pd
+       released and the reference on.
+     - A 1 Tohm shunt on every node (about 2 nA in all) and a nodeset of
+       div4 at 0 V in every steady deck; the operating point then converges
+       directly.
+   * - pd_current
+     - Yosys's write_spice on the routed logic gave subcircuit calls with
+       the pins in the Liberty's order and no supply pins, which the kit's
+       cell SPICE does not take.
+     - write_spice writes from the cells' Liberty views, not from their
+       SPICE subcircuits.
+     - OpenROAD's write_cdl with the kit's cell SPICE as masters writes the
+       routed blocks' netlists, fill cells included.
    * - CI
      - The CPU time printed by .ci/run read zero.
      - bash's times ran inside a pipeline's subshell, which has no children.
