@@ -145,26 +145,26 @@ foreach code 0 63
   * One unit of each bit and the three trim units, since every unit of a bit
   * shares its gate and bias lines. Probes are written out by name, because
   * names built at run time do not reach the extracted netlist.
-  save vdd pd b0 b1 b2 b3 b4 b5 xdut.vmid
+  save vdd pd b0 b1 b2 b3 b4 b5 xdut.nt0 xdut.drive0 xdut.drive1 xdut.drive2 xdut.drive3 xdut.drive4 xdut.drive5
   save xdut.nbit0 xdut.gate0 xdut.bias0 xdut.nbit1 xdut.gate1 xdut.bias1 xdut.nbit2 xdut.gate2 xdut.bias2 xdut.nbit3 xdut.gate3 xdut.bias3 xdut.nbit4 xdut.gate4 xdut.bias4 xdut.nbit5 xdut.gate5 xdut.bias5
   save xdut.xb0u0.na xdut.xb0u0.nb xdut.xb1u0.na xdut.xb1u0.nb xdut.xb2u0.na xdut.xb2u0.nb xdut.xb3u0.na xdut.xb3u0.nb xdut.xb4u0.na xdut.xb4u0.nb xdut.xb5u0.na xdut.xb5u0.nb xdut.xb3u7.na xdut.xb3u7.nb xdut.xb4u15.na xdut.xb4u15.nb xdut.xb5u31.na xdut.xb5u31.nb
   tran 2p 4n
 
-  * Drivers, rails and bias nodes all lie inside this span
-  let top = max(maximum(v(vdd)), maximum(v(xdut.vmid)))
-  let bottom = minimum(v(xdut.vmid))
-  let top = max(top, max(max(maximum(v(b0)), maximum(v(xdut.nbit0))), max(maximum(v(xdut.gate0)), maximum(v(xdut.bias0)))))
-  let bottom = min(bottom, min(min(minimum(v(b0)), minimum(v(xdut.nbit0))), min(minimum(v(xdut.gate0)), minimum(v(xdut.bias0)))))
-  let top = max(top, max(max(maximum(v(b1)), maximum(v(xdut.nbit1))), max(maximum(v(xdut.gate1)), maximum(v(xdut.bias1)))))
-  let bottom = min(bottom, min(min(minimum(v(b1)), minimum(v(xdut.nbit1))), min(minimum(v(xdut.gate1)), minimum(v(xdut.bias1)))))
-  let top = max(top, max(max(maximum(v(b2)), maximum(v(xdut.nbit2))), max(maximum(v(xdut.gate2)), maximum(v(xdut.bias2)))))
-  let bottom = min(bottom, min(min(minimum(v(b2)), minimum(v(xdut.nbit2))), min(minimum(v(xdut.gate2)), minimum(v(xdut.bias2)))))
-  let top = max(top, max(max(maximum(v(b3)), maximum(v(xdut.nbit3))), max(maximum(v(xdut.gate3)), maximum(v(xdut.bias3)))))
-  let bottom = min(bottom, min(min(minimum(v(b3)), minimum(v(xdut.nbit3))), min(minimum(v(xdut.gate3)), minimum(v(xdut.bias3)))))
-  let top = max(top, max(max(maximum(v(b4)), maximum(v(xdut.nbit4))), max(maximum(v(xdut.gate4)), maximum(v(xdut.bias4)))))
-  let bottom = min(bottom, min(min(minimum(v(b4)), minimum(v(xdut.nbit4))), min(minimum(v(xdut.gate4)), minimum(v(xdut.bias4)))))
-  let top = max(top, max(max(maximum(v(b5)), maximum(v(xdut.nbit5))), max(maximum(v(xdut.gate5)), maximum(v(xdut.bias5)))))
-  let bottom = min(bottom, min(min(minimum(v(b5)), minimum(v(xdut.nbit5))), min(minimum(v(xdut.gate5)), minimum(v(xdut.bias5)))))
+  * Drivers, the gated supply and bias nodes all lie inside this span
+  let top = max(maximum(v(vdd)), maximum(v(xdut.nt0)))
+  let bottom = minimum(v(xdut.nt0))
+  let top = max(top, max(max(maximum(v(b0)), maximum(v(xdut.nbit0))), max(maximum(v(xdut.gate0)), max(maximum(v(xdut.bias0)), maximum(v(xdut.drive0))))))
+  let bottom = min(bottom, min(min(minimum(v(b0)), minimum(v(xdut.nbit0))), min(minimum(v(xdut.gate0)), min(minimum(v(xdut.bias0)), minimum(v(xdut.drive0))))))
+  let top = max(top, max(max(maximum(v(b1)), maximum(v(xdut.nbit1))), max(maximum(v(xdut.gate1)), max(maximum(v(xdut.bias1)), maximum(v(xdut.drive1))))))
+  let bottom = min(bottom, min(min(minimum(v(b1)), minimum(v(xdut.nbit1))), min(minimum(v(xdut.gate1)), min(minimum(v(xdut.bias1)), minimum(v(xdut.drive1))))))
+  let top = max(top, max(max(maximum(v(b2)), maximum(v(xdut.nbit2))), max(maximum(v(xdut.gate2)), max(maximum(v(xdut.bias2)), maximum(v(xdut.drive2))))))
+  let bottom = min(bottom, min(min(minimum(v(b2)), minimum(v(xdut.nbit2))), min(minimum(v(xdut.gate2)), min(minimum(v(xdut.bias2)), minimum(v(xdut.drive2))))))
+  let top = max(top, max(max(maximum(v(b3)), maximum(v(xdut.nbit3))), max(maximum(v(xdut.gate3)), max(maximum(v(xdut.bias3)), maximum(v(xdut.drive3))))))
+  let bottom = min(bottom, min(min(minimum(v(b3)), minimum(v(xdut.nbit3))), min(minimum(v(xdut.gate3)), min(minimum(v(xdut.bias3)), minimum(v(xdut.drive3))))))
+  let top = max(top, max(max(maximum(v(b4)), maximum(v(xdut.nbit4))), max(maximum(v(xdut.gate4)), max(maximum(v(xdut.bias4)), maximum(v(xdut.drive4))))))
+  let bottom = min(bottom, min(min(minimum(v(b4)), minimum(v(xdut.nbit4))), min(minimum(v(xdut.gate4)), min(minimum(v(xdut.bias4)), minimum(v(xdut.drive4))))))
+  let top = max(top, max(max(maximum(v(b5)), maximum(v(xdut.nbit5))), max(maximum(v(xdut.gate5)), max(maximum(v(xdut.bias5)), maximum(v(xdut.drive5))))))
+  let bottom = min(bottom, min(min(minimum(v(b5)), minimum(v(xdut.nbit5))), min(minimum(v(xdut.gate5)), min(minimum(v(xdut.bias5)), minimum(v(xdut.drive5))))))
   let vmax = max(0, top - bottom)
 
   * Unit switches

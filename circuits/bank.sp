@@ -17,71 +17,90 @@ xfix_a  la  lb  cap_cmim  w={sqrt(cfix/3e-3)}  l={sqrt(cfix/3e-3)}  $ half of cf
 xfix_b  lb  la  cap_cmim  w={sqrt(cfix/3e-3)}  l={sqrt(cfix/3e-3)}  $ half of cfix at 1.5 fF/um2
 
 * =============================================================================
-* Switch-node bias rail
+* Switch-node bias
 * =============================================================================
 
 * Off switch nodes sit at 0.6 VDD. The MIM couples about 0.4 V of a 1.2 V tank
 * onto them, so at ff_cold they stay between 0.4 and 1.2 V, VGS stays negative
 * and the junctions stay reverse biased.
-xhead    nt0    pd    vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ 29 mV drop at 22 uA at ss_cold
-xdiv_t1  nt0    nt1   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
-xdiv_t2  nt1    vmid  vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
-xdiv_b1  vmid   nb1   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
-xdiv_b2  nb1    nb2   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
-xdiv_b3  nb2    vss   vss   rhigh  w=0.5u  l=2u  $ 6.5 kohm, 37 uA and 0.6 VDD in five segments
+*
+* Each bit's bias line is the tap of its own divider, driven from the gated
+* supply nt0 by an inverter whose PMOS sees the full supply. A PMOS passing a
+* shared 0.6 VDD rail was nearly off at ss, and bit 5's switch nodes then took
+* about a microsecond to recover after the bit turned off or pd fell. The
+* divider's Thevenin resistance falls with the bit's node capacitance (2.2 pF
+* for bit 5), so the lines settle in about 20 ns, the units' own 320 kohm
+* being the floor. Every PMOS drops about a tenth of its upper resistor's
+* voltage, so the bits share one level at every corner.
+xhead_a  nt0    pd    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ half of the header, 42 mV drop at code 0 at ss_hot
+xhead_b  nt0    pd    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ half of the header, 42 mV drop at code 0 at ss_hot
 
-* In pd the header opens and vmid falls to vss, so the off switch nodes start
-* low at release and no device sees VDD plus the coupled swing. A rail held at
-* VDD took about 100 ns to come back and left 1.5 V on the off switches at tt.
-* The 8 kohm rail impedance brings vmid back within about 20 ns.
+* In pd the header opens and every off bit's line falls to vss through its
+* lower resistor, so the off switch nodes start low at release and no device
+* sees VDD plus the coupled swing. A rail held at VDD took about 100 ns to
+* come back and left 1.5 V on the off switches at tt.
 
 * =============================================================================
 * Bit drivers
 * =============================================================================
 
 * Per bit: inverted input, buffered switch gate, and a bias line that is vss
-* when the bit is on and vmid when it is off. The bank holds its code in pd.
+* when the bit is on and 0.6 nt0 when it is off. The bank holds its code in pd.
 xb0_in_n   nbit0  b0     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb0_in_p   nbit0  b0     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
 xb0_gt_n   gate0  nbit0  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb0_gt_p   gate0  nbit0  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
-xb0_bs_n   bias0  b0     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
-xb0_bs_p   bias0  b0     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb0_bs_n   drive0 b0     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ line to vss through the divider, bit on
+xb0_bs_p   drive0 b0     nt0   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ least width, a tenth of the upper drop
+xb0_rt     drive0 bias0  vss   rhigh  w=0.5u  l=16.8u  $ 54.7 kohm at tt, 34 kohm Thevenin for two nodes
+xb0_rb     bias0  vss    vss   rhigh  w=0.5u  l=28u    $ 91 kohm, 0.6 of nt0
 
 xb1_in_n   nbit1  b1     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb1_in_p   nbit1  b1     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
 xb1_gt_n   gate1  nbit1  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb1_gt_p   gate1  nbit1  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
-xb1_bs_n   bias1  b1     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
-xb1_bs_p   bias1  b1     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb1_bs_n   drive1 b1     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ line to vss through the divider, bit on
+xb1_bs_p   drive1 b1     nt0   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ least width, a tenth of the upper drop
+xb1_rt     drive1 bias1  vss   rhigh  w=0.5u  l=16.8u  $ as bit 0
+xb1_rb     bias1  vss    vss   rhigh  w=0.5u  l=28u    $ as bit 0
 
 xb2_in_n   nbit2  b2     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb2_in_p   nbit2  b2     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
 xb2_gt_n   gate2  nbit2  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb2_gt_p   gate2  nbit2  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
-xb2_bs_n   bias2  b2     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
-xb2_bs_p   bias2  b2     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb2_bs_n   drive2 b2     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ line to vss through the divider, bit on
+xb2_bs_p   drive2 b2     nt0   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ least width, a tenth of the upper drop
+xb2_rt     drive2 bias2  vss   rhigh  w=0.5u  l=16.8u  $ as bit 0, 0.28 pF of nodes
+xb2_rb     bias2  vss    vss   rhigh  w=0.5u  l=28u    $ as bit 0
 
 xb3_in_n   nbit3  b3     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb3_in_p   nbit3  b3     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
 xb3_gt_n   gate3  nbit3  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb3_gt_p   gate3  nbit3  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
-xb3_bs_n   bias3  b3     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
-xb3_bs_p   bias3  b3     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb3_bs_n   drive3 b3     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ line to vss through the divider, bit on
+xb3_bs_p   drive3 b3     nt0   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ twice bit 0, half the upper resistor
+xb3_rt     drive3 bias3  vss   rhigh  w=0.5u  l=8.4u   $ 27.5 kohm, 17 kohm Thevenin for 0.55 pF
+xb3_rb     bias3  vss    vss   rhigh  w=0.5u  l=14u    $ 45.7 kohm, 0.6 of nt0
 
 xb4_in_n   nbit4  b4     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb4_in_p   nbit4  b4     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
 xb4_gt_n   gate4  nbit4  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb4_gt_p   gate4  nbit4  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
-xb4_bs_n   bias4  b4     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
-xb4_bs_p   bias4  b4     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb4_bs_n   drive4 b4     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ line to vss through the divider, bit on
+xb4_bs_p   drive4 b4     nt0   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ twice bit 3, half the upper resistor
+xb4_rt     drive4 bias4  vss   rhigh  w=0.5u  l=4.2u   $ 13.9 kohm, 8.7 kohm Thevenin for 1.1 pF
+xb4_rb     bias4  vss    vss   rhigh  w=0.5u  l=7u     $ 23.0 kohm, 0.6 of nt0
 
 xb5_in_n   nbit5  b5     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb5_in_p   nbit5  b5     vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
 xb5_gt_n   gate5  nbit5  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
 xb5_gt_p   gate5  nbit5  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
-xb5_bs_n   bias5  b5     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ static load, least leakage
-xb5_bs_p   bias5  b5     vmid  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  $ static load, least leakage
+xb5_bs_n   drive5 b5     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  $ line to vss through the divider, bit on
+xb5_bs_p   drive5 b5     nt0   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=1  $ twice bit 4, half the upper resistor
+xb5_rt_a   drive5 bias5  vss   rhigh  w=0.5u  l=4.2u   $ two in parallel, 4.3 kohm Thevenin for 2.2 pF
+xb5_rt_b   drive5 bias5  vss   rhigh  w=0.5u  l=4.2u   $ two in parallel, 4.3 kohm Thevenin for 2.2 pF
+xb5_rb_a   bias5  vss    vss   rhigh  w=0.5u  l=7u     $ two in parallel, 0.6 of nt0
+xb5_rb_b   bias5  vss    vss   rhigh  w=0.5u  l=7u     $ two in parallel, 0.6 of nt0
 
 * =============================================================================
 * Bit 0

@@ -220,7 +220,6 @@ class Parts:
         self.switches = {}
         segment = snap((100.0 - RES_BENDS * BEND_LENGTH) / (RES_BENDS + 1))
         self.resistor = pcell("rhigh", w="0.5u", l=f"{segment}u", b=RES_BENDS, ps="0.18u")
-        self.divider = pcell("rhigh", w="0.5u", l="2u", b=0, ps="0.18u")
 
     def mim(self, side):
         if side not in self.mims:
@@ -327,77 +326,152 @@ def track_y(y0, index):
 
 
 # =============================================================================
-# Bit drivers, bias divider and header
+# Bit drivers, header and bias dividers
 # =============================================================================
 
 BIT_W       = 6.8
 DEVICE_X    = {"in": 0.0, "gt": 2.2, "bs": 4.4}
 N_Y         = 1.5
 P_Y         = 3.8
+P_TALLEST   = 4.0        # bit 5's bias driver and each header half
 PAD_Y       = 2.62
-NTAP_Y      = (5.0, 6.0)
-VMID_Y      = (6.6, 6.9)
-FAN_Y       = 7.6
+NTAP_Y      = (P_Y + P_TALLEST + 0.4, P_Y + P_TALLEST + 1.4)
+RAIL_Y      = (NTAP_Y[1] + 0.6, NTAP_Y[1] + 0.9)
+FAN_Y       = RAIL_Y[1] + 0.7
+HEADER_X    = 1.6        # pitch of the two header halves
+RES_Y       = 1.6
+RES_GAP     = 0.8        # between resistor outlines
+GROUP_GAP   = 1.6        # between bits
+
+
+def driver_sizes(text):
+    """Bias driver PMOS width, divider resistor lengths of each bit, and header widths, in um."""
+    body = subcircuit(text, "bank")
+    sizes = {}
+    for bit in range(6):
+        pmos = re.findall(rf"^xb{bit}_bs_p\s+drive{bit}\s+b{bit}\s+nt0\s+vdd\s+sg13_lv_pmos\s+w=(\S+)\s+l=0.13u",
+                          body, re.M)
+        upper = re.findall(rf"^xb{bit}_rt\S*\s+drive{bit}\s+bias{bit}\s+vss\s+rhigh\s+w=0.5u\s+l=(\S+)", body, re.M)
+        lower = re.findall(rf"^xb{bit}_rb\S*\s+bias{bit}\s+vss\s+vss\s+rhigh\s+w=0.5u\s+l=(\S+)", body, re.M)
+        if len(pmos) != 1 or not upper or not lower:
+            raise SystemExit(f"{NETLIST}: bit {bit} has no bias driver PMOS or divider")
+        sizes[bit] = (round(number(pmos[0]) * 1e6, 3),
+                      [round(number(value) * 1e6, 3) for value in upper],
+                      [round(number(value) * 1e6, 3) for value in lower])
+    header = [round(number(value) * 1e6, 3) for value in
+              re.findall(r"^xhead\S*\s+nt0\s+pd\s+vdd\s+vdd\s+sg13_lv_pmos\s+w=(\S+)\s+l=0.13u", body, re.M)]
+    if len(header) != 2:
+        raise SystemExit(f"{NETLIST}: the header is not two PMOS halves")
+    tallest = max([width for width, _, _ in sizes.values()] + header)
+    if tallest > P_TALLEST:
+        raise SystemExit(f"{NETLIST}: a {tallest} um driver PMOS is taller than the row's {P_TALLEST} um")
+    return sizes, header
+
+
+def divider_resistor(length):
+    """rhigh PCell of a divider resistor, bent so that both pads sit at its foot."""
+    bends = 1 if length <= 18 else 3
+    segment = snap((length - bends * BEND_LENGTH) / (bends + 1))
+    return pcell("rhigh", w="0.5u", l=f"{segment}u", b=bends, ps="0.18u")
+
+
+def draw_dividers(cell, x_start, yo, sizes):
+    """Resistors of every bit's divider, left to right from x_start.
+
+    Returns, per bit, the x of its drive pads and of its bias pads, and the
+    area's right edge.
+    """
+    x = x_start
+    pads = {}
+    ry = yo + RES_Y
+    for bit in range(6):
+        _, upper, lower = sizes[bit]
+        drive, bias = [], []
+        for role, lengths in (("upper", upper), ("lower", lower)):
+            for length in lengths:
+                device = divider_resistor(length)
+                (bx0, _), (bx1, _) = device.bounding_box()
+                place(cell, device, x - bx0, ry)
+                first, last = terminals(device)[0], terminals(device)[-1]
+                left = x - bx0 + (first[0][0] + first[1][0]) / 2
+                right = x - bx0 + (last[0][0] + last[1][0]) / 2
+                pad_y = ry + (first[0][1] + first[1][1]) / 2
+                if role == "upper":
+                    drive.append(left)
+                    bias.append(right)
+                else:
+                    bias.append(left)
+
+                    # Lower end straight down to the tie row
+                    rect(cell, "metal1", right - 0.23, yo + 0.3, right + 0.23, pad_y + 0.13)
+                x += bx1 - bx0 + RES_GAP
+        pads[bit] = (drive, bias, pad_y)
+        x += GROUP_GAP - RES_GAP
+    return pads, x
+
+
+def landing(cell, x, y):
+    """Metal2 to Metal4 stack on a track, long enough in x for the Metal3 area rule."""
+    via_stack(cell, x - 0.26, y - 0.145, x + 0.26, y + 0.145, "metal2", "metal4")
 
 
 def draw_drivers(cell, parts, x_origin, y_origin, spine_x, tie_left):
-    """Six bit drivers, then the header and the divider to their right."""
+    """Six bit drivers, then the header and the bias dividers to their right."""
+    sizes, header_widths = driver_sizes(NETLIST.read_text())
     nmos = pcell("nmos", w="0.3u", l="0.13u", ng=1)
     pmos = pcell("pmos", w="0.5u", l="0.13u", ng=1)
-    header = pcell("pmos", w="2u", l="0.13u", ng=1)
     yo = y_origin
-    right = x_origin + 6 * BIT_W + 10.5
-
-    # Substrate tie, NWell and its tap
-    tie_row(cell, tie_left, yo, right, yo + 0.6)
     header_x = x_origin + 6 * BIT_W
-    rect(cell, "nwell", x_origin - 0.8, yo + P_Y - 0.31, header_x + 1.8, yo + 8.4)
-    for xa, xb, ya, yb in ((x_origin - 0.5, header_x - 0.6, *NTAP_Y),
-                           (header_x - 0.2, header_x + 1.3, 7.0, 8.0)):
-        rect(cell, "activ", xa, yo + ya, xb, yo + yb)
-        rect(cell, "metal1", xa, yo + ya, xb, yo + yb)
-        cut_array(cell, "cont", xa, yo + ya, xb, yo + yb, CONT_SIZE, CONT_SPACE, 0.07)
+    well_right = header_x + HEADER_X + 2.2
+
+    # NWell and its tap over the drivers and the header
+    rect(cell, "nwell", x_origin - 0.8, yo + P_Y - 0.31, well_right, yo + NTAP_Y[1] + 0.4)
+    rect(cell, "activ", x_origin - 0.5, yo + NTAP_Y[0], well_right - 0.3, yo + NTAP_Y[1])
+    rect(cell, "metal1", x_origin - 0.5, yo + NTAP_Y[0], well_right - 0.3, yo + NTAP_Y[1])
+    cut_array(cell, "cont", x_origin - 0.5, yo + NTAP_Y[0], well_right - 0.3, yo + NTAP_Y[1],
+              CONT_SIZE, CONT_SPACE, 0.07)
     pin(cell, "metal1", "vdd", x_origin - 0.5, yo + NTAP_Y[0], x_origin + 2.0, yo + NTAP_Y[1])
     pin(cell, "metal1", "vss", x_origin - 1.0, yo, x_origin + 2.0, yo + 0.6)
 
-    # The header's tap joins the drivers' tap in Metal1, not only through the well
-    rect(cell, "metal1", header_x - 0.9, yo + NTAP_Y[0], header_x - 0.5, yo + 8.0)
-    rect(cell, "metal1", header_x - 0.9, yo + 7.0, header_x - 0.2, yo + 8.0)
+    # Gated supply nt0 on Metal3 from the header to the bias drivers
+    rail = yo + (RAIL_Y[0] + RAIL_Y[1]) / 2
+    rect(cell, "metal3", x_origin + 4.0, yo + RAIL_Y[0], well_right - 0.5, yo + RAIL_Y[1])
 
-    # Mid-rail on Metal3 from the divider to the bias drivers
-    rect(cell, "metal3", x_origin + 4.0, yo + VMID_Y[0], right - 1.0, yo + VMID_Y[1])
-    vmid_rail = yo + (VMID_Y[0] + VMID_Y[1]) / 2
+    # Dividers right of the header; their pads set where each bit's tracks end
+    dividers, right = draw_dividers(cell, well_right + 1.5, yo, sizes)
+    tie_row(cell, tie_left, yo, right, yo + 0.6)
 
     for bit in range(6):
         xb = x_origin + bit * BIT_W
+        width = sizes[bit][0]
         drains = {}
         gates = {}
         for name, offset in DEVICE_X.items():
             xd = xb + offset
+            height = width if name == "bs" else 0.5
             place(cell, nmos, xd, yo + N_Y)
-            place(cell, pmos, xd, yo + P_Y)
+            place(cell, pmos if name != "bs" else pcell("pmos", w=f"{width}u", l="0.13u", ng=1), xd, yo + P_Y)
             rect(cell, "gatpoly", xd + 0.34, yo + N_Y + 0.3, xd + 0.47, yo + P_Y)
             gate_pad(cell, xd + 0.405, yo + N_Y + 0.48, yo + PAD_Y)
             rect(cell, "metal2", xd + 0.26, yo + PAD_Y - 0.12, xd + 0.56, yo + PAD_Y + 0.48)
             gates[name] = xd + 0.405
 
-            # Sources: vss below, vdd above, vmid for the bias driver
+            # Sources: vss below, vdd above, nt0 for the bias driver
             rect(cell, "metal1", xd + 0.07, yo + 0.6, xd + 0.23, yo + N_Y)
             if name == "bs":
                 rect(cell, "metal1", xd - 0.3, yo + P_Y, xd + 0.23, yo + P_Y + 0.5)
                 via1_at(cell, xd - 0.155, yo + P_Y + 0.25)
-                rect(cell, "metal2", xd - 0.305, yo + P_Y, xd - 0.005, vmid_rail + 0.145)
-                via2_at(cell, xd - 0.155, vmid_rail)
+                rect(cell, "metal2", xd - 0.305, yo + P_Y, xd - 0.005, rail + 0.145)
+                via2_at(cell, xd - 0.155, rail)
             else:
                 rect(cell, "metal1", xd + 0.07, yo + P_Y + 0.5, xd + 0.23, yo + NTAP_Y[0])
 
             # Drains joined on Metal2
-            for y_device, height in ((N_Y, 0.3), (P_Y, 0.5)):
-                rect(cell, "metal1", xd + 0.58, yo + y_device, xd + 1.08, yo + y_device + height)
-                via1_at(cell, xd + 0.925, yo + y_device + height / 2)
+            for y_device, extent in ((N_Y, 0.3), (P_Y, height)):
+                rect(cell, "metal1", xd + 0.58, yo + y_device, xd + 1.08, yo + y_device + extent)
+                via1_at(cell, xd + 0.925, yo + y_device + min(extent, 0.5) / 2)
             drains[name] = xd + 0.925
-            top = yo + P_Y + 0.5 if name == "in" else fan_y(yo, NETS.index(
-                f"gate{bit}" if name == "gt" else f"bias{bit}")) + 0.145
+            top = yo + P_Y + 0.5 if name == "in" else fan_y(yo, bit) + 0.145
             rect(cell, "metal2", xd + 0.78, yo + N_Y, xd + 1.07, top)
 
         # Inverted input to the gate driver
@@ -411,47 +485,46 @@ def draw_drivers(cell, parts, x_origin, y_origin, spine_x, tie_left):
         pin(cell, "metal3", f"b{bit}", gates["in"] - 0.145, pad_middle - 0.145,
             gates["bs"] + 0.145, pad_middle + 0.145)
 
-        # Fan-out tracks to the spines
-        for name, net in (("gt", f"gate{bit}"), ("bs", f"bias{bit}")):
-            index = NETS.index(net)
-            y = fan_y(yo, index)
-            via2_at(cell, drains[name], y)
-            rect(cell, "metal3", spine_x[index] - 0.15, y - TRACK_W / 2, drains[name] + 0.15, y + TRACK_W / 2)
+        # Switch gate on its Metal3 fan-out track to the spine
+        y = fan_y(yo, NETS.index(f"gate{bit}"))
+        via2_at(cell, drains["gt"], y)
+        rect(cell, "metal3", spine_x[NETS.index(f"gate{bit}")] - 0.15, y - TRACK_W / 2,
+             drains["gt"] + 0.15, y + TRACK_W / 2)
 
-    # Header: vdd to nt0 in pd
-    hx = header_x
-    place(cell, header, hx, yo + P_Y)
-    gate_pad(cell, hx + 0.405, yo + P_Y - 0.18, yo + PAD_Y)
-    rect(cell, "metal2", hx + 0.26, yo + PAD_Y - 0.12, hx + 0.56, yo + PAD_Y + 0.48)
-    via2_at(cell, hx + 0.405, yo + PAD_Y + 0.18)
-    pin(cell, "metal3", "pd", hx - 0.6, yo + PAD_Y + 0.035, hx + 0.55, yo + PAD_Y + 0.325)
-    rect(cell, "metal1", hx + 0.07, yo + P_Y + 2.0, hx + 0.23, yo + 7.0)
-    rect(cell, "metal1", hx + 0.58, yo + P_Y + 0.6, hx + 1.08, yo + P_Y + 1.4)
-    via1_at(cell, hx + 0.925, yo + P_Y + 1.0)
-    rect(cell, "metal2", hx + 0.78, yo + 1.05, hx + 1.07, yo + P_Y + 1.4)
+        # Driver output on Metal4 to the divider's upper resistors, on the
+        # switch gate's track height, which is free right of the gate driver
+        drive_pads, bias_pads, pad_y = dividers[bit]
+        x = drains["bs"]
+        landing(cell, x, y)
+        rect(cell, "metal4", x - 0.15, y - TRACK_W / 2, max(drive_pads) + 0.15, y + TRACK_W / 2)
+        for xp in drive_pads:
+            via1_at(cell, xp, pad_y)
+            rect(cell, "metal2", xp - 0.15, pad_y - 0.145, xp + 0.15, y + 0.145)
+            landing(cell, xp, y)
 
-    # Divider: five rhigh in series, nt0 at the first, vss past the last
-    resistor = parts.divider
-    pads = terminals(resistor)
-    rx = [hx + 3.5 + index * 1.4 for index in range(5)]
-    ry = yo + 1.6
-    for x in rx:
-        place(cell, resistor, x, ry)
-    low = (ry + pads[0][0][1], ry + pads[0][1][1])
-    high = (ry + pads[1][0][1], ry + pads[1][1][1])
-    rect(cell, "metal2", hx + 0.78, yo + 1.05, rx[0] + 0.4, yo + 1.35)
-    rect(cell, "metal1", rx[0] + 0.02, low[0], rx[0] + 0.48, low[1])
-    rect(cell, "metal1", rx[0] + 0.02, yo + 1.0, rx[0] + 0.48, low[1])
-    via1_at(cell, rx[0] + 0.25, yo + 1.2)
-    for index, (ya, yb) in enumerate((high, low, high, low)):
-        rect(cell, "metal1", rx[index] + 0.02, ya, rx[index + 1] + 0.48, yb)
-    vmid_x = (rx[1] + rx[2]) / 2 + 0.25
-    via1_at(cell, vmid_x, (low[0] + low[1]) / 2)
-    rect(cell, "metal2", vmid_x - 0.15, low[0] - 0.03, vmid_x + 0.15, vmid_rail + 0.145)
-    via2_at(cell, vmid_x, vmid_rail)
-    last = rx[4]
-    rect(cell, "metal1", last + 0.02, high[0], last + 1.2, high[1])
-    rect(cell, "metal1", last + 0.9, yo + 0.3, last + 1.2, high[1])
+        # Divider tap on the bias line's Metal3 track, from the spine
+        index = NETS.index(f"bias{bit}")
+        y = fan_y(yo, index)
+        rect(cell, "metal3", spine_x[index] - 0.15, y - TRACK_W / 2, max(bias_pads) + 0.15, y + TRACK_W / 2)
+        for xp in bias_pads:
+            via1_at(cell, xp, pad_y)
+            rect(cell, "metal2", xp - 0.15, pad_y - 0.145, xp + 0.15, y + 0.145)
+            via2_at(cell, xp, y)
+
+    # Header: two PMOS halves from vdd to nt0, gates joined on Metal2
+    for half, width in enumerate(header_widths):
+        hx = header_x + half * HEADER_X
+        place(cell, pcell("pmos", w=f"{width}u", l="0.13u", ng=1), hx, yo + P_Y)
+        gate_pad(cell, hx + 0.405, yo + P_Y - 0.18, yo + PAD_Y)
+        rect(cell, "metal2", hx + 0.26, yo + PAD_Y - 0.12, hx + 0.56, yo + PAD_Y + 0.48)
+        rect(cell, "metal1", hx + 0.07, yo + P_Y + width, hx + 0.23, yo + NTAP_Y[0])
+        rect(cell, "metal1", hx + 0.58, yo + P_Y, hx + 1.08, yo + P_Y + 0.5)
+        via1_at(cell, hx + 0.925, yo + P_Y + 0.25)
+        rect(cell, "metal2", hx + 0.78, yo + P_Y, hx + 1.07, rail + 0.145)
+        via2_at(cell, hx + 0.925, rail)
+    rect(cell, "metal2", header_x + 0.26, yo + PAD_Y + 0.03, header_x + HEADER_X + 0.56, yo + PAD_Y + 0.33)
+    via2_at(cell, header_x + 0.405, yo + PAD_Y + 0.18)
+    pin(cell, "metal3", "pd", header_x - 0.6, yo + PAD_Y + 0.035, header_x + 0.55, yo + PAD_Y + 0.325)
 
 
 def fan_y(y_origin, index):
