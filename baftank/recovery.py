@@ -132,7 +132,8 @@ def bench(folder, vdd):
     report("lsb_ff", lsb * 1e15)
     report("reference_drift_lsb", max(abs(references[code][1]) for code in references) / lsb)
 
-    time, wave = measure.read_wrdata(os.path.join(folder, "recovery.txt"), columns + ["vpd", "vcode"])
+    time, wave = measure.read_wrdata(os.path.join(folder, "recovery.txt"),
+                                     columns + ["vpd", "vcode", "gate5", "na5", "nb5"])
     at = events(time, wave["vpd"], wave["vcode"], vdd)
     ends, capacitance = capacitance_track(time, wave["vd"], wave["id"], DRIVE, CYCLES, time[0], time[-1])
     segments = (("release", at["release"], at["on"], 0),
@@ -150,6 +151,12 @@ def bench(folder, vdd):
         report(f"recovery_{name}_ns", recovered * 1e9)
         worst = max(worst, recovered)
     report("recovery_ns", worst * 1e9)
+
+    # One unit of bit 5 through every mode change
+    _, peak = measure.worst_voltage({"vgs a": wave["gate5"] - wave["na5"], "vgs b": wave["gate5"] - wave["nb5"],
+                                          "vds": wave["na5"] - wave["nb5"]})
+    report("vmax_switch_v", peak)
+    report("vnode_min_v", float(min(np.min(wave["na5"]), np.min(wave["nb5"]))))
 
 
 def main():

@@ -48,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-save la lb vla#branch vlb#branch pd b5
+save la lb vla#branch vlb#branch pd b5 xdut.gate5 xdut.xb5u0.na xdut.xb5u0.nb
 
 * =============================================================================
 * Settled references
@@ -83,7 +83,10 @@ let vd = v(la) - v(lb)
 let id = (i(vlb) - i(vla))/2
 let vpd = v(pd)
 let vcode = v(b5)
-wrdata recovery.txt vd id vpd vcode
+let gate5 = v(xdut.gate5)
+let na5 = v(xdut.xb5u0.na)
+let nb5 = v(xdut.xb5u0.nb)
+wrdata recovery.txt vd id vpd vcode gate5 na5 nb5
 .endc
 
 .end
