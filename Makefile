@@ -70,7 +70,7 @@ step-check: deps layout extract
 # Shortest block benches at the crossings of the specification's ranges: slow
 # and cold, fast and hot at low supply, and passives against transistors. The
 # two passive corners are added to a copy of the configuration in build/.
-CROSS_BENCHES := pair_block tail_block tail_release bank_block cmlbuf_block divider_block bias_loop
+CROSS_BENCHES := pair_block tail_block tail_release bank_block bank_recovery cmlbuf_block divider_block bias_loop
 
 crossings: layout
 	mkdir -p build

@@ -94,6 +94,11 @@ rows judge, from build/signoff/crossings and build/signoff/crossings_low.
      - 1.10
      - 1.10
      - 1.33
+   * - bank_recovery, ns (at most 100)
+     - 81.6
+     - 39.4
+     - 41.5
+     - 82.0
    * - cmlbuf_block swing at 2.8 GHz, V (at least 0.3)
      - 0.453
      - 0.397
@@ -109,6 +114,14 @@ rows judge, from build/signoff/crossings and build/signoff/crossings_low.
      - 82.5
      - 80.6
      - 83.2
+
+The bank's bias drivers were redrawn after this record was made, so its two
+benches were run again at the four crossings on the redrawn bank, by
+``signoff sim build/crossings.toml bank_block bank_recovery`` with
+``--samples 0`` (build/signoff/crossings_bank and crossings_bank_low). The
+bank rows above come from those runs. The other blocks were not rerun. In
+the same runs the bank's Q with every bit on and its device stress kept the
+values of the first record to the digits given.
 
 3. Misses
 =========

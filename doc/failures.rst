@@ -482,3 +482,33 @@ cause and the fix.
      - The 0.85 V kick lies further from the 1.02 V swing there.
      - Pair runs of 16 ns. Code 0 then drifted by 3.5 ppm at ss_cold, and the
        largest was 11.7 ppm.
+   * - bank
+     - After a release, or after a bit turned off while the tank ran, the
+       bank's capacitance stayed about one LSB high 150 ns later (bank
+       schematic at ss_hot, 1.0 V peak, the bank_recovery deck), and the
+       whole macro ran 3.6 MHz under its steady frequency 116 ns after a code
+       step from 32 to 16.
+     - An off bit's bias line was charged through a 0.5 um PMOS passing the
+       shared 0.6 VDD rail. With its source at 0.6 VDD and its body at VDD it
+       was nearly off at ss and gave about 1 uA into bit 5's 2.2 pF of switch
+       nodes, so the line took about a microsecond.
+     - Each bit's line is the tap of its own divider, driven by an inverter
+       from the gated supply, with the Thevenin resistance scaled to the
+       bit's node capacitance. bank_recovery holds the recovery at 100 ns.
+   * - bank
+     - The first divider cut (a 0.5 um PMOS switch above a 12 kohm
+       Thevenin divider for bit 5) recovered in 113 ns at ss_hot, with the
+       line at 0.51 V against the old rail's 0.62 V.
+     - The PMOS dropped 0.14 V at 21 uA, and bit 5's line then charged its
+       2.2 pF through about 17 kohm in all, twice the floor that the units'
+       own 320 kohm resistors set.
+     - The PMOS widths scale with the bit (4, 2 and 1 um for bits 5 to 3),
+       so each drops a tenth of its upper resistor's voltage, and bits 3 to
+       5 have half the Thevenin resistance. The drawn bank then recovered in
+       40 to 81 ns across the corners.
+   * - bank
+     - KLayout DRC failed M3.d (Metal3 area at least 0.144 um2) on 13
+       shapes of the new driver wiring.
+     - The Metal2 to Metal4 stacks on the tracks had 0.3 by 0.29 um Metal3
+       landings.
+     - Landings of 0.52 by 0.29 um along the track.
