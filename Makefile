@@ -11,7 +11,7 @@ include Makefile.coil
 include Makefile.layout
 include Makefile.logic
 
-.PHONY: deps build test startup sim signoff reltol step-check crossings datasheet
+.PHONY: deps build test startup sim signoff reltol step-check crossings mode-changes datasheet
 
 # =============================================================================
 # Build and tests
@@ -66,6 +66,22 @@ step-check: deps layout extract
 	printf '%s\n' '' '[[bench]]' 'name    = "step_check"' 'command = "python3 -m baftank.step_check"' \
 	    'cell    = ["pair", "tail", "bank", "cmlbuf", "divider"]' >> build/step_check.toml
 	signoff sim build/step_check.toml step_check --corner $(CORNER) --out build/signoff/step_check
+
+# Whole-macro mode changes read through the band-select logic's count window,
+# one case at one corner, e.g. make mode-changes CASE=step_32_16 CORNER=ss_hot.
+# Cases: step_32_16, step_18_17, release, reentry. SPAN (ns after the change)
+# shortens a trial run; HOLD sets the re-entry's power-down time in ns. A full
+# case takes 30 CPU-minutes or more, so the bench may run for 240 minutes.
+CASE ?= step_32_16
+MODE_RUN := mode_changes_$(CASE)_$(CORNER)$(if $(SPAN),_$(SPAN)ns)
+MODE_ARGS := $(CASE)$(if $(SPAN), --span $(SPAN))$(if $(HOLD), --hold $(HOLD))$(if $(KEEP_GOING), --keep-going)
+
+mode-changes: deps layout extract
+	mkdir -p build
+	cp $(CONFIG) build/$(MODE_RUN).toml
+	printf '%s\n' '' '[[bench]]' 'name    = "mode_changes"' 'command = "python3 -m baftank.mode_changes $(MODE_ARGS)"' \
+	    'cell    = ["pair", "tail", "bank", "cmlbuf", "divider"]' 'minutes = 240' >> build/$(MODE_RUN).toml
+	signoff sim build/$(MODE_RUN).toml mode_changes --corner $(CORNER) --out build/signoff/$(MODE_RUN)
 
 # Shortest block benches at the crossings of the specification's ranges: slow
 # and cold, fast and hot at low supply, and passives against transistors. The
