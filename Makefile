@@ -70,8 +70,10 @@ step-check: deps layout extract
 # Whole-macro mode changes read through the band-select logic's count window,
 # one case at one corner, e.g. make mode-changes CASE=step_32_16 CORNER=ss_hot.
 # Cases: step_32_16, step_18_17, release, reentry. SPAN (ns after the change)
-# shortens a trial run; HOLD sets the re-entry's power-down time in ns. A full
-# case takes 30 CPU-minutes or more, so the bench may run for 240 minutes.
+# shortens a trial run; HOLD sets the re-entry's power-down time in ns, and
+# KEEP_GOING=1 runs the re-entry even when its hold check fails (the bench
+# still fails). A full case takes 30 CPU-minutes or more, so the bench may run
+# for 240 minutes.
 CASE ?= step_32_16
 MODE_RUN := mode_changes_$(CASE)_$(CORNER)$(if $(SPAN),_$(SPAN)ns)
 MODE_ARGS := $(CASE)$(if $(SPAN), --span $(SPAN))$(if $(HOLD), --hold $(HOLD))$(if $(KEEP_GOING), --keep-going)

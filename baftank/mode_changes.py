@@ -29,9 +29,10 @@ RELEASE = 100e-12
 SEED_LEAD = 25e-12
 SETTLED = (150e-9, 200e-9)
 
-# Power-down re-entry: the running start is held for the steady runs' length
-# before pd is asserted, and every node must then be within HOLD_TOLERANCE of
-# the power-down operating point at the end of the hold.
+# Power-down re-entry: pd is asserted after the steady runs' length, and at
+# the end of the hold every held node must be within HOLD_TOLERANCE of the
+# power-down operating point. The hold check runs in steps of up to HOLD_STEP,
+# as nothing oscillates in it.
 HOLD = 500e-9
 HOLD_STEP = 1e-9
 HOLD_TOLERANCE = 1e-3
@@ -116,21 +117,31 @@ def nearest_code(frequencies_of, target=TARGET, start=16, lowest=0, highest=63):
     """Code whose steady frequency is nearest the target, and every frequency read.
 
     frequencies_of takes a list of codes and returns their frequencies. The
-    frequency falls as the code rises, so the codes read are widened until the
-    nearest one has a neighbour read on each side.
+    frequency falls as the code rises, so the nearest code is certain once both
+    its neighbours are read. Until then the next codes are aimed along the
+    slope of 1/f^2, which is linear in the bank's capacitance.
     """
     found = {}
-    wanted = [code for code in (start - 1, start, start + 1) if lowest <= code <= highest]
+
+    def unread(codes):
+        return sorted({min(max(code, lowest), highest) for code in codes} - set(found))
+
+    wanted = unread([start - 1, start, start + 1])
     while wanted:
         fresh = frequencies_of(wanted)
-        if sorted(fresh) != sorted(wanted):
+        if sorted(fresh) != wanted:
             raise MeasureError(f"asked for codes {wanted}, got {sorted(fresh)}")
+        if any(frequency <= 0 for frequency in fresh.values()):
+            raise MeasureError("a steady frequency is not positive")
         found.update(fresh)
         codes = sorted(found)
         if any(found[high] >= found[low] for low, high in zip(codes, codes[1:])):
             raise MeasureError("the steady frequency does not fall with code")
         best = min(codes, key=lambda code: (abs(found[code] - target), code))
-        wanted = [code for code in (best - 1, best + 1) if lowest <= code <= highest and code not in found]
+        near = sorted(codes, key=lambda code: (abs(code - best), code))[:2]
+        slope = (found[near[1]] ** -2 - found[near[0]] ** -2) / (near[1] - near[0])
+        guess = round(best + (target ** -2 - found[best] ** -2) / slope)
+        wanted = unread([guess - 1, guess, guess + 1]) or unread([best - 1, best + 1])
     return best, found
 
 
@@ -176,14 +187,27 @@ def node_name(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
+def held_node(name):
+    """Every node of the bank, and the macro's own nets (tail node, mirror gate, tank).
+
+    Nodes inside the tail's gates are left out. One between two off devices
+    of a stack (xen5_mid) sits wherever leakage puts it, so its operating
+    point is no state the release depends on.
+    """
+    inner = name[len("xvco."):] if name.startswith("xvco.") else None
+    return inner is not None and (inner.startswith("xbank.") or "." not in inner)
+
+
 def hold_error(held, settled):
-    """Largest difference between the node voltages at the end of a hold and those of the operating point."""
+    """Largest difference between the held nodes at the end of a hold and the operating point."""
     held = {node_name(name): value for name, value in held.items()}
     settled = {node_name(name): value for name, value in settled.items()}
-    shared = sorted(set(held) & set(settled))
-    if not shared or len(shared) < 0.9 * len(settled):
-        raise MeasureError(f"the hold and the operating point share {len(shared)} of {len(settled)} nodes")
-    node = max(shared, key=lambda name: (abs(held[name] - settled[name]), name))
+    wanted = sorted(name for name in settled if held_node(name))
+    missing = [name for name in wanted if name not in held]
+    if not wanted or missing:
+        raise MeasureError(f"{len(wanted)} held nodes at the operating point, {len(missing)} of them "
+                           f"missing at the end of the hold")
+    node = max(wanted, key=lambda name: (abs(held[name] - settled[name]), name))
     return abs(held[node] - settled[node]), node
 
 
@@ -373,7 +397,7 @@ def error_figures(folder, time, wave, change, stop, reference, after=0.0):
 
     report("f_reference_ghz", reference["frequency"] / 1e9, digits=7)
     report("reference_drift_ppm", reference["drift_ppm"], digits=3)
-    if change + REVIEW_READ[1] <= stop and change + REVIEW_READ[0] >= change + after:
+    if change + REVIEW_READ[1] <= stop and REVIEW_READ[0] >= after:
         early = measure.frequency(time, wave, change + REVIEW_READ[0], change + REVIEW_READ[1])
         report("error_116ns_mhz", (early - reference["frequency"]) / 1e6, digits=4)
         print(f"note: error_116ns_mhz is read {REVIEW_READ[0] * 1e9:.0f} to {REVIEW_READ[1] * 1e9:.0f} ns "
@@ -392,10 +416,8 @@ def error_figures(folder, time, wave, change, stop, reference, after=0.0):
     report("error_end_mhz", errors[-1] / 1e6, digits=4)
 
 
-def wakeup(time, wave, released, stop):
-    """Wake-up as the startup bench reads it, or None when the run ends before the settled window."""
-    if released + SETTLED[1] > stop:
-        return None
+def wakeup(time, wave, released):
+    """Wake-up as the startup bench reads it."""
     found, settled = measure.wakeup_time(time, wave, released, released + SETTLED[0], released + SETTLED[1])
     report("wakeup_ns", found * 1e9)
     report("settled_vpk", settled)
@@ -446,7 +468,7 @@ def release_case(folder, case, span):
     time, wave, log, cpu, wall = transient(folder, f"release from power-down at code {code}",
                                            release_lines(code), stop, before)
     seed_charge(log)
-    found = wakeup(time, wave, RELEASE, stop)
+    found = wakeup(time, wave, RELEASE)
     error_figures(folder, time, wave, RELEASE, stop, reference, after=found)
     report_cost(cpu, wall)
 
@@ -484,7 +506,7 @@ def reentry_case(folder, case, span, hold, keep_going):
     seed_charge(log)
     previous = measure.frequency(time, wave, asserted - WINDOW, asserted)
     report(f"f_code{code}_before_ghz", previous / 1e9, digits=7)
-    found = wakeup(time, wave, released, stop)
+    found = wakeup(time, wave, released)
     error_figures(folder, time, wave, released, stop, reference, after=found)
     report_cost(cpu, wall)
     if not settled:
