@@ -20,7 +20,7 @@ from baftank.post import report
 TARGET = 2.44e9
 WINDOW = 4e-9
 COUNT_OPENS = 469e-9
-REVIEW_READ = (112e-9, 116e-9)
+EARLY_READ = (112e-9, 116e-9)
 BUDGET_MHZ = 0.3
 EDGE = 100e-12
 
@@ -397,14 +397,16 @@ def error_figures(folder, time, wave, change, stop, reference, after=0.0):
 
     report("f_reference_ghz", reference["frequency"] / 1e9, digits=7)
     report("reference_drift_ppm", reference["drift_ppm"], digits=3)
-    if change + REVIEW_READ[1] <= stop and REVIEW_READ[0] >= after:
-        early = measure.frequency(time, wave, change + REVIEW_READ[0], change + REVIEW_READ[1])
+    if change + EARLY_READ[1] <= stop and EARLY_READ[0] >= after:
+        early = measure.frequency(time, wave, change + EARLY_READ[0], change + EARLY_READ[1])
         report("error_116ns_mhz", (early - reference["frequency"]) / 1e6, digits=4)
-        print(f"note: error_116ns_mhz is read {REVIEW_READ[0] * 1e9:.0f} to {REVIEW_READ[1] * 1e9:.0f} ns "
+        print(f"note: error_116ns_mhz is read {EARLY_READ[0] * 1e9:.0f} to {EARLY_READ[1] * 1e9:.0f} ns "
               f"after the change")
     if change + COUNT_OPENS + WINDOW <= stop:
-        at_count = errors[int(np.argmin(np.abs(starts - change - COUNT_OPENS)))]
-        report("error_469ns_mhz", at_count / 1e6, digits=4)
+        opening = np.nonzero(np.isclose(starts, change + COUNT_OPENS, rtol=0, atol=1e-12))[0]
+        if len(opening) != 1:
+            raise MeasureError("no window starts where the count window opens")
+        report("error_469ns_mhz", errors[opening[0]] / 1e6, digits=4)
         worst, since = worst_error(starts, errors, change + COUNT_OPENS)
         report("worst_after_469ns_mhz", worst / 1e6, digits=4)
         print(f"note: error_469ns_mhz is read {COUNT_OPENS * 1e9:.0f} to {(COUNT_OPENS + WINDOW) * 1e9:.0f} ns "

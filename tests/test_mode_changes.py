@@ -123,6 +123,36 @@ def test_worst_error_ignores_windows_before_the_count():
         mode_changes.worst_error(starts, np.array([1.0, 2.0, 3.0]), CHANGE + 500e-9)
 
 
+def printed(text, name):
+    values = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} =")]
+    assert len(values) == 1, name
+    return values[0]
+
+
+def test_printed_figures_of_a_known_recovery(tmp_path, capsys):
+    time, wave = recovering(stop=CHANGE + 1e-6)
+    mode_changes.error_figures(tmp_path, time, wave, CHANGE, time[-1], {"frequency": F0, "drift_ppm": 3.0})
+    text = capsys.readouterr().out
+    at_count = mean_error(CHANGE + 469e-9, CHANGE + 473e-9)
+    assert printed(text, "error_469ns_mhz") == pytest.approx(at_count / 1e6, abs=0.02)
+    assert printed(text, "worst_after_469ns_mhz") == printed(text, "error_469ns_mhz")
+    assert printed(text, "error_116ns_mhz") == pytest.approx(mean_error(CHANGE + 112e-9, CHANGE + 116e-9) / 1e6,
+                                                             abs=0.02)
+    assert printed(text, "error_end_mhz") == pytest.approx(mean_error(CHANGE + 993e-9, CHANGE + 997e-9) / 1e6,
+                                                           abs=0.02)
+    offsets, errors = mode_changes.read_errors(tmp_path / "mode_change.csv")
+    assert len(offsets) == 249
+
+
+def test_short_run_gives_no_count_figure(tmp_path, capsys):
+    time, wave = recovering(stop=CHANGE + 40e-9)
+    mode_changes.error_figures(tmp_path, time, wave, CHANGE, time[-1], {"frequency": F0, "drift_ppm": 3.0})
+    text = capsys.readouterr().out
+    assert "error_469ns_mhz" not in text
+    assert "gives no error there" in text
+    assert printed(text, "error_end_mhz") < -3.0
+
+
 # =============================================================================
 # Error file
 # =============================================================================
