@@ -331,7 +331,8 @@ When pd is asserted, every block stops drawing current:
 - The buffer's tail switch opens.
 - The divider's input inverters are clamped to vdd and its TSPC stages are
   held in reset, so div4 is driven low and every node is static.
-- The bank holds its code, and its switch-node bias rail falls to vss.
+- The bank holds its code. A header opens its bias dividers' supply, so
+  every off bit's bias line falls to vss through its lower resistor.
 - The radio switches the reference current off at iref.
 - The band-select logic's clock gates stop ref_clk and div4, and a footer
   switch opens the search block's ground. Only the hold block, with the
