@@ -17,10 +17,14 @@
 *   starts at VDD, where the power-down pull-up holds it. pd falls through its
 *   driver's 500 ohm, the reference current starts with it, and the tail
 *   current is the pair's, the current that the tank would see.
+*
+* In both, the CML buffer hangs on the reference node as in the macro.
 
-* The pair, for configurations whose library holds no pair (signoff/tail.toml);
-* where the library holds it, signoff supplies its extracted netlist instead.
+* The pair and the buffer, for configurations whose library holds neither
+* (signoff/tail.toml); where the library holds them, signoff supplies its own
+* netlists instead.
 .include $ROOT/circuits/pair.sp
+.include $ROOT/circuits/cmlbuf.sp
 
 .param load=1 bit3=0 bit4=0 bit5=0 iref0=0 pd0={vdd}
 .param trel=1n
@@ -61,3 +65,11 @@ xpdp   pdb     pd      vdd vdd sg13_lv_pmos w=1u   l=0.13u
 xtpu   tail    pdb     vdd vdd sg13_lv_pmos w=2u   l=0.13u
 cwtail tail    0       10f
 cwiref iref    0       15f
+
+* CML buffer, inputs at the tank's DC level and outputs on the LO loads. Its
+* 90 by 1.5 um mirror device shares the reference node, a third more gate area
+* than the tail's own, and its drain waits behind the buffer's power-down
+* switch until pd falls. The inputs sit on vdd, outside the pair's senses.
+xbuf   vdd     vdd     lo_p    lo_n    ref     pd      vdd     0       cmlbuf
+clop   lo_p    0       100f
+clon   lo_n    0       100f
