@@ -28,8 +28,8 @@ def supply():
 # =============================================================================
 
 # Drain, gate and source nets of the devices that the tank swing reaches. The
-# bank's switches are left to bank_block, which drives them with 1.2 V peak,
-# because the extracted bank's inner nets can't be probed through the macro.
+# bank's switches are read on one unit of each bit and on the three trim
+# units, since every unit of a bit shares its gate and bias lines.
 STRESSED = {
     "pair xm1":          ("la", "lb", "tail"),
     "pair xm2":          ("lb", "la", "tail"),
@@ -39,14 +39,42 @@ STRESSED = {
     "divider xfp xmp":   ("div_op", "div_gp", "vdd"),
     "divider xfn xmn":   ("div_on", "div_gn", "vss"),
     "divider xfn xmp":   ("div_on", "div_gn", "vdd"),
+    "bank xb0u0 xsw":    ("xb0u0_na", "gate0", "xb0u0_nb"),
+    "bank xb1u0 xsw":    ("xb1u0_na", "gate1", "xb1u0_nb"),
+    "bank xb2u0 xsw":    ("xb2u0_na", "gate2", "xb2u0_nb"),
+    "bank xb3u0 xsw":    ("xb3u0_na", "gate3", "xb3u0_nb"),
+    "bank xb4u0 xsw":    ("xb4u0_na", "gate4", "xb4u0_nb"),
+    "bank xb5u0 xsw":    ("xb5u0_na", "gate5", "xb5u0_nb"),
+    "bank xb3u7 xsw":    ("xb3u7_na", "gate3", "xb3u7_nb"),
+    "bank xb4u15 xsw":   ("xb4u15_na", "gate4", "xb4u15_nb"),
+    "bank xb5u31 xsw":   ("xb5u31_na", "gate5", "xb5u31_nb"),
 }
 
-
 STRESS_NETS = sorted({net for terminals in STRESSED.values() for net in terminals} - {"vdd", "vss"})
+
+# Macro nodes of the stress nets. The extracted bank is flat, so a unit's
+# switch node is xb0u0_na within xbank. ngspice drops a save of a node that
+# does not exist, such as the schematic's xb0u0.na, without a word.
+PROBES = {
+    "la":       "v(xvco.la)",
+    "lb":       "v(xvco.lb)",
+    "tail":     "v(xvco.tail)",
+    "lo_p":     "v(lo_p)",
+    "lo_n":     "v(lo_n)",
+    "buf_tail": "v(xvco.xbuf.tail)",
+    "div_gp":   "v(xvco.xdiv.gate_p)",
+    "div_op":   "v(xvco.xdiv.front_p)",
+    "div_gn":   "v(xvco.xdiv.gate_n)",
+    "div_on":   "v(xvco.xdiv.front_n)",
+}
+PROBES.update({net: f"v(xvco.xbank.{net})" for net in STRESS_NETS if net.startswith(("gate", "xb"))})
 
 
 def device_voltages(wave, vdd):
     """VGS, VGD and VDS of every listed device, keyed by device and pair."""
+    missing = [net for net in STRESS_NETS if net not in wave]
+    if missing:
+        raise measure.MeasureError(f"no waveform of {', '.join(missing)}")
     nets = dict(wave, vdd=vdd, vss=0.0)
     pairs = {}
     for device, (drain, gate, source) in STRESSED.items():

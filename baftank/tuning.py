@@ -7,26 +7,17 @@ import os
 import sys
 
 from baftank import measure, model_params, model_sim, steady
-from baftank.post import device_voltages, report, supply
+from baftank.post import PROBES, device_voltages, report, supply
 
 ENDS = (0, 63)
 BOUNDARIES = model_sim.BOUNDARIES
 CODES = (ENDS[0],) + model_sim.STEP_CODES + (ENDS[1],)
 
 TRACES = {
-    "vd":       "v(xvco.la) - v(xvco.lb)",
-    "vlo":      "v(lo_p) - v(lo_n)",
-    "vdiv":     "v(div4)",
-    "la":       "v(xvco.la)",
-    "lb":       "v(xvco.lb)",
-    "tail":     "v(xvco.tail)",
-    "lo_p":     "v(lo_p)",
-    "lo_n":     "v(lo_n)",
-    "buf_tail": "v(xvco.xbuf.tail)",
-    "div_gp":   "v(xvco.xdiv.gate_p)",
-    "div_op":   "v(xvco.xdiv.front_p)",
-    "div_gn":   "v(xvco.xdiv.gate_n)",
-    "div_on":   "v(xvco.xdiv.front_n)",
+    "vd":   "v(xvco.la) - v(xvco.lb)",
+    "vlo":  "v(lo_p) - v(lo_n)",
+    "vdiv": "v(div4)",
+    **PROBES,
 }
 
 # =============================================================================

@@ -42,6 +42,10 @@ reset
 * frequency figure, and at ss_hot the wake-up moved by 0.05% against 4 ps.
 save v(xvco.la) v(xvco.lb) v(lo_p) v(lo_n) v(div4) i(vsup) i(viref) v(xvco.tail) v(xvco.xbuf.tail)
 + v(xvco.xdiv.gate_p) v(xvco.xdiv.front_p) v(xvco.xdiv.gate_n) v(xvco.xdiv.front_n)
++ v(xvco.xbank.gate0) v(xvco.xbank.gate1) v(xvco.xbank.gate2) v(xvco.xbank.gate3) v(xvco.xbank.gate4) v(xvco.xbank.gate5)
++ v(xvco.xbank.xb0u0_na) v(xvco.xbank.xb0u0_nb) v(xvco.xbank.xb1u0_na) v(xvco.xbank.xb1u0_nb) v(xvco.xbank.xb2u0_na) v(xvco.xbank.xb2u0_nb)
++ v(xvco.xbank.xb3u0_na) v(xvco.xbank.xb3u0_nb) v(xvco.xbank.xb4u0_na) v(xvco.xbank.xb4u0_nb) v(xvco.xbank.xb5u0_na) v(xvco.xbank.xb5u0_nb)
++ v(xvco.xbank.xb3u7_na) v(xvco.xbank.xb3u7_nb) v(xvco.xbank.xb4u15_na) v(xvco.xbank.xb4u15_nb) v(xvco.xbank.xb5u31_na) v(xvco.xbank.xb5u31_nb)
 option method=trap
 option klu
 tran 8p 200.1n 0 8p
@@ -62,6 +66,34 @@ let div_gp    = v(xvco.xdiv.gate_p)
 let div_op    = v(xvco.xdiv.front_p)
 let div_gn    = v(xvco.xdiv.gate_n)
 let div_on    = v(xvco.xdiv.front_n)
+
+* Bank switches, by the extracted bank's net names
+let gate0     = v(xvco.xbank.gate0)
+let gate1     = v(xvco.xbank.gate1)
+let gate2     = v(xvco.xbank.gate2)
+let gate3     = v(xvco.xbank.gate3)
+let gate4     = v(xvco.xbank.gate4)
+let gate5     = v(xvco.xbank.gate5)
+let xb0u0_na  = v(xvco.xbank.xb0u0_na)
+let xb0u0_nb  = v(xvco.xbank.xb0u0_nb)
+let xb1u0_na  = v(xvco.xbank.xb1u0_na)
+let xb1u0_nb  = v(xvco.xbank.xb1u0_nb)
+let xb2u0_na  = v(xvco.xbank.xb2u0_na)
+let xb2u0_nb  = v(xvco.xbank.xb2u0_nb)
+let xb3u0_na  = v(xvco.xbank.xb3u0_na)
+let xb3u0_nb  = v(xvco.xbank.xb3u0_nb)
+let xb4u0_na  = v(xvco.xbank.xb4u0_na)
+let xb4u0_nb  = v(xvco.xbank.xb4u0_nb)
+let xb5u0_na  = v(xvco.xbank.xb5u0_na)
+let xb5u0_nb  = v(xvco.xbank.xb5u0_nb)
+let xb3u7_na  = v(xvco.xbank.xb3u7_na)
+let xb3u7_nb  = v(xvco.xbank.xb3u7_nb)
+let xb4u15_na = v(xvco.xbank.xb4u15_na)
+let xb4u15_nb = v(xvco.xbank.xb4u15_nb)
+let xb5u31_na = v(xvco.xbank.xb5u31_na)
+let xb5u31_nb = v(xvco.xbank.xb5u31_nb)
 wrdata stress.txt la lb tail lo_p lo_n buf_tail div_gp div_op div_gn div_on
++ gate0 gate1 gate2 gate3 gate4 gate5
++ xb0u0_na xb0u0_nb xb1u0_na xb1u0_nb xb2u0_na xb2u0_nb xb3u0_na xb3u0_nb xb4u0_na xb4u0_nb xb5u0_na xb5u0_nb xb3u7_na xb3u7_nb xb4u15_na xb4u15_nb xb5u31_na xb5u31_nb
 .endc
 .end
