@@ -14,7 +14,7 @@ save vtail#branch vla#branch vlb#branch pd tail
 * VDD/2 to the last time the pair's current rises through 90% of its final
 * value, and the overshoot is its peak over the final value. When the boost
 * ends, 25 to 46 ns after the release across the corners, the current steps up
-* by 15 to 30% and decays over some 50 ns, so the final value is the mean over
+* by 14 to 21% and decays over some 50 ns, so the final value is the mean over
 * 130 to 150 ns, and the mean over 110 to 130 ns must agree with it within
 * 0.5% (tail_final_drift), or the current has not settled and the figures are
 * marked failed. A failed measure keeps its old value, so each one is preset
