@@ -7,6 +7,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import resource
 import sys
 import time as clock
@@ -187,15 +188,23 @@ def node_name(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
+# The bank's gated supply and its bias drivers' outputs float in power-down,
+# held by leakage, and the header drives them back within a nanosecond of the
+# release, so their power-down level is no state that the release depends on.
+FLOATING_BANK = re.compile(r"xbank\.(nt0|drive[0-5])")
+
+
 def held_node(name):
-    """Every node of the bank, and the macro's own nets (tail node, mirror gate, tank).
+    """Every node of the bank but its floating supply, and the macro's own nets (tail node, mirror gate, tank).
 
     Nodes inside the tail's gates are left out. One between two off devices
     of a stack (xen5_mid) sits wherever leakage puts it, so its operating
     point is no state the release depends on.
     """
     inner = name[len("xvco."):] if name.startswith("xvco.") else None
-    return inner is not None and (inner.startswith("xbank.") or "." not in inner)
+    if inner is None or FLOATING_BANK.fullmatch(inner):
+        return False
+    return inner.startswith("xbank.") or "." not in inner
 
 
 def hold_error(held, settled):

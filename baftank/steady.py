@@ -71,7 +71,10 @@ def deck(codes, tag, traces, extra=(), run=RUN, step=spice.STEP):
     # the oscillator. A 1 Tohm shunt on every node, about 2 nA in all, lets
     # Newton converge directly.
     lines += [".option rshunt=1e12", ".nodeset v(div4)=0"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+
+    # KLU as a netlist option, since each reset drops one set in .control
+    lines += [".options klu"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(probes(traces))]
     for code in codes:
         lines += [f"alterparam code={code}", f"alterparam kickq={kick_charge(code):.6e}", "reset"]

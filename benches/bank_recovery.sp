@@ -43,11 +43,13 @@ rlb   lb_s  lb  {rsource}
 
 xdut  la lb b0 b1 b2 b3 b4 b5 pd vdd vss  bank
 
+* KLU as a netlist option, since each reset drops one set in .control
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu
 save la lb vla#branch vlb#branch pd b5 xdut.gate5 xdut.xb5u0.na xdut.xb5u0.nb
 
 * =============================================================================

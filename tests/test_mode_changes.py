@@ -303,6 +303,13 @@ def test_held_nodes_are_the_bank_and_the_macro_nets():
     assert not mode_changes.held_node("pd")
 
 
+def test_bank_supply_floating_in_power_down_is_not_held():
+    assert not mode_changes.held_node("xvco.xbank.nt0")
+    assert not mode_changes.held_node("xvco.xbank.drive5")
+    assert mode_changes.held_node("xvco.xbank.bias5")
+    assert mode_changes.held_node("xvco.xbank.gate5")
+
+
 def test_hold_error_needs_the_same_nodes():
     with pytest.raises(MeasureError):
         mode_changes.hold_error({"xvco.tail": 0.1}, {"xvco.tail": 0.1, "xvco.bias": 0.2})
