@@ -3,6 +3,7 @@
 # Calibrated frequency of the model from block runs
 # =============================================================================
 
+import math
 import os
 import sys
 
@@ -24,6 +25,11 @@ LEFT_OUT = (
 )
 
 
+# Count start phases, in div4 periods, and the reach of the phase scan
+PHASES   = tuple(round(step / 8, 4) for step in range(8))
+NEAR_MHZ = 1.0
+
+
 def worst(calibrations):
     """Largest error magnitude in MHz and its case."""
     if not calibrations:
@@ -32,14 +38,78 @@ def worst(calibrations):
     return abs(calibrations[name][1]), name
 
 
+def near_worst(calibrations, margin=NEAR_MHZ):
+    """Cases whose error magnitude comes within margin of the worst, in their order."""
+    if not calibrations:
+        raise MeasureError("no calibrations to choose from")
+    errors = {}
+    for key, result in calibrations.items():
+        try:
+            errors[key] = abs(float(result[1]))
+        except (TypeError, ValueError, IndexError):
+            raise MeasureError(f"calibration {key!r} has no error: {result!r}")
+        if not math.isfinite(errors[key]):
+            raise MeasureError(f"calibration {key!r} has error {result[1]!r}")
+    largest = max(errors.values())
+    return [key for key, error in errors.items() if error >= largest - margin]
+
+
+def other_code(placement, result):
+    """Error magnitude at the other code of the placement's step, or None where it cannot be told.
+
+    The target sits at fraction of the step from low to low + 1 in
+    frequency, so one code's error gives the step and the other's.
+    """
+    _, low, fraction = placement
+    code, error = result[0], abs(result[1])
+    if low < 0 or not 0 < fraction < 1:
+        return None
+    if code == low:
+        return error * (1 - fraction) / fraction
+    if code == low + 1:
+        return error * fraction / (1 - fraction)
+    return None
+
+
+def to_scan(placements, calibrations, margin=NEAR_MHZ):
+    """Placements within margin of the worst at phase 0 that a start phase could take beyond it.
+
+    A start phase moves each count by at most one, which can only move the
+    search to the other code of the placement's step, so a placement whose
+    other code is no farther than the worst is left out. The model's own
+    band has no placed step and is kept whenever it is near the worst.
+    """
+    missing = [name for name, _, _ in placements if (name, 0.0) not in calibrations]
+    if missing:
+        raise MeasureError(f"no first-phase calibration of {', '.join(missing)}")
+    first = {name: calibrations[(name, 0.0)] for name, _, _ in placements}
+    largest, _ = worst(first)
+    near = set(near_worst(first, margin))
+    found = []
+    for placement in placements:
+        if placement[0] not in near:
+            continue
+        other = other_code(placement, first[placement[0]])
+        if other is None or other > largest:
+            found.append(placement)
+    return found
+
+
 def bench(folder):
     model_params.extract(folder)
     params = os.path.join(folder, "model.params")
     rows = model_sim.code_table(folder, params)
     frequencies = {code: row[0] for code, row in rows.items()}
     steps = model_sim.boundary_steps(frequencies)
-    placements = model_sim.placements(frequencies)
+    placements = [model_sim.OWN] + model_sim.placements(frequencies)
     calibrations = model_sim.calibrate(folder, params, placements)
+
+    # Phase scan near the worst
+    near = near_worst({name: calibrations[(name, 0.0)] for name, _, _ in placements})
+    scanned = to_scan(placements, calibrations)
+    if scanned:
+        calibrations.update(model_sim.calibrate(folder, params, scanned, PHASES[1:], "model_cal_phases"))
+
     for mechanism in INCLUDED:
         print(f"note: the model includes {mechanism}")
     for mechanism in LEFT_OUT:
@@ -48,18 +118,35 @@ def bench(folder):
     print(f"model_f63_ghz = {rows[63][0] / 1e9:.5f}")
     for code, size in steps.items():
         print(f"model_step_{code}_{code + 1}_lsb = {size:.4f}")
-    ordinary = sorted({low for _, low, _ in placements} - set(model_sim.TRIMMED))
+    ordinary = sorted({low for _, low, _ in placements[1:]} - set(model_sim.TRIMMED))
     print(f"note: the target is also placed inside the largest ordinary steps, from code "
           f"{', '.join(str(low) for low in ordinary)}")
-    print(f"model_placements = {len(calibrations)}")
-    for name, (code, error) in calibrations.items():
+    print(f"model_placements = {len(placements)}")
+    for name, _, _ in placements:
+        code, error, _ = calibrations[(name, 0.0)]
         print(f"cal_{name}_code = {code}")
         print(f"cal_{name}_mhz = {error:.4f}")
-    error, name = worst(calibrations)
+
+    names = [name for name, _, _ in scanned]
+    print(f"note: the count starts at {', '.join(f'{phase:g}' for phase in PHASES)} of a div4 period "
+          f"from the first, by pd's release, at the placements within {NEAR_MHZ:g} MHz of the worst "
+          f"whose other code is farther than the worst: {', '.join(names) or 'none'}")
+    left = [name for name in near if name not in names]
+    if left:
+        print(f"note: left at phase 0, within {NEAR_MHZ:g} MHz of the worst but with the other code "
+              f"no farther: {', '.join(left)}")
+    print(f"model_phases = {len(PHASES)}")
+    print(f"model_phase_runs = {len(scanned) * (len(PHASES) - 1)}")
+    for name in names:
+        error, phase = worst({phase: calibrations[(name, phase)] for phase in PHASES})
+        print(f"cal_{name}_phased_mhz = {calibrations[(name, phase)][1]:.4f}")
+        print(f"cal_{name}_phase = {phase:.4f}")
+
+    error, (name, phase) = worst(calibrations)
+    code, signed, delay = calibrations[(name, phase)]
     print(f"cal_err_mhz = {error:.4f}")
-    code = calibrations[name][0]
-    print(f"note: the worst calibration is {name}, which ends at code {code} "
-          f"{calibrations[name][1]:+.4f} MHz from 2.44 GHz")
+    print(f"note: the worst calibration is {name} at phase {phase:g} (pd released {delay:.0f} ps "
+          f"after the ref_clk edge), which ends at code {code} {signed:+.4f} MHz from 2.44 GHz")
 
 
 def main():

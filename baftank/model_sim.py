@@ -100,6 +100,7 @@ def step_sizes(folder, params):
 # =============================================================================
 
 CAL_BENCH = os.path.join(ROOT, "benches", "model_cal.sv")
+OWN       = ("own", -1, 0.0)
 
 # Targets are placed inside the steps that carry the bank's trims, and inside
 # the largest ordinary steps, where the count's one-count error decides
@@ -146,26 +147,40 @@ def logic_sources():
 
 
 def parse_calibrations(text, expected):
-    """Final code and error of every calibration in the model_cal log."""
+    """Final code, error in MHz and release delay in ps of every calibration in the model_cal log.
+
+    Keys are (name, phase), and every key in expected must be there once.
+    """
     found = {}
     for line in text.splitlines():
         if not line.startswith("calibration "):
             continue
-        match = re.fullmatch(rf"calibration (\S+) code (\d+) f_hz ({NUMBER}) error_mhz ({NUMBER}) cycles (\d+)",
-                             line.strip())
+        match = re.fullmatch(rf"calibration (\S+) phase ({NUMBER}) delay_ps ({NUMBER}) code (\d+) "
+                             rf"f_hz ({NUMBER}) error_mhz ({NUMBER}) cycles (\d+)", line.strip())
         if not match:
             raise MeasureError(f"calibration did not finish or is unreadable: {line.strip()!r}")
-        found[match.group(1)] = (int(match.group(2)), float(match.group(4)))
-    if len(found) != expected or "calibrations done" not in text:
-        raise MeasureError(f"{len(found)} of {expected} calibrations finished")
+        key = (match.group(1), round(float(match.group(2)), 4))
+        if key in found:
+            raise MeasureError(f"calibration {key[0]} at phase {key[1]} printed twice")
+        found[key] = (int(match.group(4)), float(match.group(6)), float(match.group(3)))
+    wanted = {(name, round(phase, 4)) for name, phase in expected}
+    if set(found) != wanted or "calibrations done" not in text:
+        raise MeasureError(f"{len(wanted & set(found))} of {len(wanted)} calibrations finished")
     return found
 
 
-def calibrate(folder, params, where):
-    """Calibrations with the model's own band and with the target at each placement."""
-    path = os.path.abspath(os.path.join(folder, "placements.txt"))
+def calibrate(folder, params, where, phases=(0.0,), run="model_cal"):
+    """Calibrations with the target at each placement, each started at every phase.
+
+    A placement is (name, low, fraction), and a low of -1 keeps the model's
+    own band. The phase delays pd's release in div4 periods.
+    """
+    path = os.path.abspath(os.path.join(folder, f"{run}.placements"))
+    expected = []
     with open(path, "w") as handle:
         for name, low, fraction in where:
-            handle.write(f"{name} {low} {fraction:.4f}\n")
-    text = simulate(folder, "model_cal", [CAL_BENCH, MODEL] + logic_sources(), params, [f"+placements={path}"])
-    return parse_calibrations(text, len(where) + 1)
+            for phase in phases:
+                handle.write(f"{name} {low} {fraction:.4f} {phase:.4f}\n")
+                expected.append((name, phase))
+    text = simulate(folder, run, [CAL_BENCH, MODEL] + logic_sources(), params, [f"+placements={path}"])
+    return parse_calibrations(text, expected)

@@ -67,8 +67,13 @@ module model_cal;
   // One calibration
   // ===========================================================================
 
-  task automatic calibrate(input string name, input real offset);
+  // pd is released phase of a div4 period after the ref_clk edge, at the
+  // frequency of the code held in power-down. The model's oscillation starts
+  // from the release and the logic's timing from ref_clk, so every count
+  // window opens that much earlier against div4.
+  task automatic calibrate(input string name, input real offset, input real phase);
     real frequency;
+    real delay;
     int  cycles;
     model.c_offset = offset;
     pd        = 1'b1;
@@ -77,6 +82,8 @@ module model_cal;
     repeat (4) @(posedge ref_clk);
     rst_n = 1'b1;
     repeat (2) @(posedge ref_clk);
+    delay = phase * 4.0 / model.frequency(code) * 1e15;
+    if (delay > 0.0) #(delay);
     pd = 1'b0;
     repeat (2) @(posedge ref_clk);
     cal_start = 1'b1;
@@ -88,11 +95,11 @@ module model_cal;
       cycles++;
     end
     if (cal_done !== 1'b1) begin
-      $display("calibration %s timeout code %0d", name, code);
+      $display("calibration %s phase %.4f timeout code %0d", name, phase, code);
     end else begin
       frequency = model.frequency(code);
-      $display("calibration %s code %0d f_hz %.6e error_mhz %.4f cycles %0d", name, code, frequency,
-               (frequency - TARGET_HZ) / 1e6, cycles);
+      $display("calibration %s phase %.4f delay_ps %.1f code %0d f_hz %.6e error_mhz %.4f cycles %0d",
+               name, phase, delay * 1e-3, code, frequency, (frequency - TARGET_HZ) / 1e6, cycles);
     end
   endtask
 
@@ -100,13 +107,15 @@ module model_cal;
   // Placements
   // ===========================================================================
 
-  // One line per calibration: name, code low and fraction. The target is put
-  // at that fraction of the step from low to low + 1 before the search.
+  // One line per calibration: name, code low, fraction and phase. The target
+  // is put at that fraction of the step from low to low + 1 before the
+  // search, and a low of -1 leaves the model's own band.
   string          path;
   integer         file, found;
   reg [8*32-1:0]  label;
   int             low;
   real            fraction;
+  real            phase;
 
   initial begin
     #1;
@@ -119,15 +128,15 @@ module model_cal;
       $display("model error: placement file not found");
       $fatal(1);
     end
-    calibrate("own", 0.0);
     while (!$feof(file)) begin
-      found = $fscanf(file, "%s %d %f\n", label, low, fraction);
+      found = $fscanf(file, "%s %d %f %f\n", label, low, fraction, phase);
       if (found == -1) break;
-      if (found != 3 || low < 0 || low > 62 || fraction < 0.0 || fraction > 1.0) begin
+      if (found != 4 || low < -1 || low > 62 || fraction < 0.0 || fraction > 1.0 || phase < 0.0 || phase >= 1.0) begin
         $display("model error: garbled placement line");
         $fatal(1);
       end
-      calibrate($sformatf("%0s", label), offset_at(low, fraction));
+      if (low < 0) calibrate($sformatf("%0s", label), 0.0, phase);
+      else         calibrate($sformatf("%0s", label), offset_at(low, fraction), phase);
     end
     $fclose(file);
     $display("calibrations done");

@@ -234,16 +234,27 @@ def test_placements_cover_the_fine_set():
 def test_calibration_lands_at_the_placed_fraction(tmp_path):
     rows = model_sim.code_table(str(tmp_path), PARAMS)
     step = (rows[20][0] - rows[21][0]) / 1e6 * (2.44e9 / rows[20][0]) ** 3
-    found = model_sim.calibrate(str(tmp_path), PARAMS, [("low", 20, 0.1), ("high", 20, 0.9)])
-    assert set(found) == {"own", "low", "high"}
-    assert found["low"][0] == 20 and found["high"][0] == 21
-    assert 0.05 * step < found["low"][1] < 0.15 * step
-    assert -0.15 * step < found["high"][1] < -0.05 * step
+    found = model_sim.calibrate(str(tmp_path), PARAMS, [model_sim.OWN, ("low", 20, 0.1), ("high", 20, 0.9)])
+    assert set(found) == {("own", 0.0), ("low", 0.0), ("high", 0.0)}
+    assert found[("low", 0.0)][0] == 20 and found[("high", 0.0)][0] == 21
+    assert 0.05 * step < found[("low", 0.0)][1] < 0.15 * step
+    assert -0.15 * step < found[("high", 0.0)][1] < -0.05 * step
 
 
 def test_calibration_refuses_a_bad_placement(tmp_path):
     with pytest.raises(MeasureError):
         model_sim.calibrate(str(tmp_path), PARAMS, [("beyond", 63, 0.5)])
+
+
+def test_start_phase_moves_the_final_code(tmp_path):
+    # At tt, 0.58 of step 52/53 ends on 53 from the first phase and on 52, the
+    # farther code, with pd released 3/8 of a div4 period later. The period is
+    # code 32's, near 2.59 GHz with the offset that puts 52/53 at 2.44 GHz.
+    found = model_sim.calibrate(str(tmp_path), PARAMS, [("flip", 52, 0.58)], (0.0, 0.375))
+    assert found[("flip", 0.0)][:2] == (53, pytest.approx(-2.8028, abs=1e-3))
+    assert found[("flip", 0.375)][:2] == (52, pytest.approx(3.8706, abs=1e-3))
+    assert found[("flip", 0.0)][2] == 0.0
+    assert 0.375 * 1500 < found[("flip", 0.375)][2] < 0.375 * 1600
 
 
 # =============================================================================
@@ -258,27 +269,39 @@ def test_parse_codes_needs_every_code():
         model_sim.parse_codes(text + "\ncode 63 f_hz 2.2e9 amplitude_v nan?")
 
 
+CAL_LOG = ("calibration own phase 0.0000 delay_ps 0.0 code 26 f_hz 2.442076e+09 error_mhz 2.0761 cycles 885\n"
+           "calibration step35_60 phase 0.0000 delay_ps 0.0 code 36 f_hz 2.435380e+09 error_mhz -4.6200 "
+           "cycles 885\n"
+           "calibration step35_60 phase 0.6250 delay_ps 1041.7 code 35 f_hz 2.446100e+09 error_mhz 6.1000 "
+           "cycles 885\n"
+           "calibrations done\n")
+CAL_KEYS = [("own", 0.0), ("step35_60", 0.0), ("step35_60", 0.625)]
+
+
 def test_parse_calibrations():
-    text = ("calibration own code 26 f_hz 2.442076e+09 error_mhz 2.0761 cycles 885\n"
-            "calibration step35_60 code 36 f_hz 2.435380e+09 error_mhz -4.6200 cycles 885\n"
-            "calibrations done\n")
-    found = model_sim.parse_calibrations(text, expected=2)
-    assert found["own"] == (26, 2.0761)
-    assert found["step35_60"] == (36, -4.62)
+    found = model_sim.parse_calibrations(CAL_LOG, CAL_KEYS)
+    assert found[("own", 0.0)] == (26, 2.0761, 0.0)
+    assert found[("step35_60", 0.0)] == (36, -4.62, 0.0)
+    assert found[("step35_60", 0.625)] == (35, 6.1, 1041.7)
 
 
-def test_parse_calibrations_timeout_fails():
-    text = ("calibration own timeout code 32\n"
-            "calibration step15_50 code 15 f_hz 2.442978e+09 error_mhz -2.9785 cycles 885\n"
-            "calibrations done\n")
+@pytest.mark.parametrize("change", ["missing", "timeout", "unreadable", "twice", "other_phase", "unfinished"])
+def test_parse_calibrations_refuses(change):
+    lines = CAL_LOG.splitlines()
+    if change == "missing":
+        del lines[2]
+    elif change == "timeout":
+        lines[2] = "calibration step35_60 phase 0.6250 timeout code 32"
+    elif change == "unreadable":
+        lines[2] = lines[2].replace("delay_ps 1041.7", "delay_ps ?")
+    elif change == "twice":
+        lines.insert(2, lines[1])
+    elif change == "other_phase":
+        lines[2] = lines[2].replace("phase 0.6250", "phase 0.5000")
+    else:
+        del lines[3]
     with pytest.raises(MeasureError):
-        model_sim.parse_calibrations(text, expected=2)
-
-
-def test_parse_calibrations_unfinished_fails():
-    text = "calibration own code 26 f_hz 2.442076e+09 error_mhz 2.0761 cycles 885\n"
-    with pytest.raises(MeasureError):
-        model_sim.parse_calibrations(text, expected=1)
+        model_sim.parse_calibrations("\n".join(lines), CAL_KEYS)
 
 
 def test_worst_calibration_either_order():
@@ -288,6 +311,54 @@ def test_worst_calibration_either_order():
     assert model_bench.worst(second) == (3.5, "b")
     with pytest.raises(MeasureError):
         model_bench.worst({})
+
+
+# =============================================================================
+# Phase scan
+# =============================================================================
+
+def test_near_worst_within_one_count_either_order():
+    first = {"a": (20, 2.95), "b": (21, -3.9), "c": (20, 2.85), "d": (20, -1.2)}
+    second = dict(reversed(list(first.items())))
+    assert model_bench.near_worst(first) == ["a", "b"]
+    assert model_bench.near_worst(second) == ["b", "a"]
+    assert model_bench.near_worst(first, margin=2.0) == ["a", "b", "c"]
+
+
+@pytest.mark.parametrize("calibrations", [{}, {"a": (20, float("nan"))}, {"a": (20,)}, {"a": (20, "x")},
+                                          {"a": None}, {"a": (20, 3.0), "b": (21, float("inf"))}])
+def test_near_worst_refuses_empty_or_garbled(calibrations):
+    with pytest.raises(MeasureError):
+        model_bench.near_worst(calibrations)
+
+
+def test_other_code_known_answer():
+    assert model_bench.other_code(("p", 20, 0.6), (21, -2.66)) == pytest.approx(3.99)
+    assert model_bench.other_code(("p", 20, 0.6), (20, 3.99)) == pytest.approx(2.66)
+    assert model_bench.other_code(("p", 20, 0.25), (20, 1.5)) == pytest.approx(4.5)
+    assert model_bench.other_code(("p", 20, 0.6), (22, -9.3)) is None
+    assert model_bench.other_code(model_sim.OWN, (26, 0.8)) is None
+
+
+def test_to_scan_keeps_only_placements_a_phase_can_raise():
+    placements = [("own", -1, 0.0), ("s30", 58, 0.3), ("s44", 58, 0.44), ("s56", 58, 0.56), ("s58", 58, 0.58),
+                  ("t58", 52, 0.58)]
+    results = {"own": (26, 3.0), "s30": (58, 1.999), "s44": (58, 2.9349), "s56": (58, 3.739),
+               "s58": (59, -2.8047), "t58": (52, 3.95)}
+    calibrations = {(name, 0.0): result for name, result in results.items()}
+    # t58 is the worst and already on its farther code, and nothing else can pass it
+    assert [name for name, _, _ in model_bench.to_scan(placements, calibrations)] == ["own"]
+    results["t58"] = (53, -2.8028)
+    calibrations = {(name, 0.0): result for name, result in results.items()}
+    found = model_bench.to_scan(placements, calibrations)
+    assert [name for name, _, _ in found] == ["own", "s58", "t58"]
+    found = model_bench.to_scan(list(reversed(placements)), dict(reversed(list(calibrations.items()))))
+    assert [name for name, _, _ in found] == ["t58", "s58", "own"]
+
+
+def test_to_scan_needs_every_first_phase():
+    with pytest.raises(MeasureError):
+        model_bench.to_scan([("s58", 58, 0.58)], {("s58", 0.5): (59, -2.8)})
 
 
 def test_disagreement_either_order():
