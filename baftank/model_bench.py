@@ -26,6 +26,10 @@ LEFT_OUT = (
 
 
 # Count start phases, in div4 periods, and the reach of the phase scan
+# Eight phases show both values of every count whose rarer value holds for at
+# least an eighth of a div4 period. A count that shows one value lies within
+# 0.125 count (0.125 MHz) of an integer, less than the 0.13 MHz between
+# neighbouring fine placements.
 PHASES   = tuple(round(step / 8, 4) for step in range(8))
 NEAR_MHZ = 1.0
 
@@ -71,18 +75,17 @@ def other_code(placement, result):
     return None
 
 
-def to_scan(placements, calibrations, margin=NEAR_MHZ):
-    """Placements within margin of the worst at phase 0 that a start phase could take beyond it.
+def to_scan(placements, first, margin=NEAR_MHZ):
+    """Placements within margin of the worst first calibration that a start phase could take beyond it.
 
     A start phase moves each count by at most one, which can only move the
     search to the other code of the placement's step, so a placement whose
     other code is no farther than the worst is left out. The model's own
     band has no placed step and is kept whenever it is near the worst.
     """
-    missing = [name for name, _, _ in placements if (name, 0.0) not in calibrations]
+    missing = [name for name, _, _ in placements if name not in first]
     if missing:
-        raise MeasureError(f"no first-phase calibration of {', '.join(missing)}")
-    first = {name: calibrations[(name, 0.0)] for name, _, _ in placements}
+        raise MeasureError(f"no first calibration of {', '.join(missing)}")
     largest, _ = worst(first)
     near = set(near_worst(first, margin))
     found = []
@@ -105,8 +108,9 @@ def bench(folder):
     calibrations = model_sim.calibrate(folder, params, placements)
 
     # Phase scan near the worst
-    near = near_worst({name: calibrations[(name, 0.0)] for name, _, _ in placements})
-    scanned = to_scan(placements, calibrations)
+    first = {name: calibrations[(name, 0.0)] for name, _, _ in placements}
+    near = near_worst(first)
+    scanned = to_scan(placements, first)
     if scanned:
         calibrations.update(model_sim.calibrate(folder, params, scanned, PHASES[1:], "model_cal_phases"))
 
@@ -122,15 +126,15 @@ def bench(folder):
     print(f"note: the target is also placed inside the largest ordinary steps, from code "
           f"{', '.join(str(low) for low in ordinary)}")
     print(f"model_placements = {len(placements)}")
-    for name, _, _ in placements:
-        code, error, _ = calibrations[(name, 0.0)]
+    for name, (code, error, _) in first.items():
         print(f"cal_{name}_code = {code}")
         print(f"cal_{name}_mhz = {error:.4f}")
 
     names = [name for name, _, _ in scanned]
-    print(f"note: the count starts at {', '.join(f'{phase:g}' for phase in PHASES)} of a div4 period "
-          f"from the first, by pd's release, at the placements within {NEAR_MHZ:g} MHz of the worst "
-          f"whose other code is farther than the worst: {', '.join(names) or 'none'}")
+    print(f"note: pd is also released {', '.join(f'{phase:g}' for phase in PHASES[1:])} of a div4 period "
+          f"after the ref_clk edge, which moves the start of every count against div4, at the placements "
+          f"within {NEAR_MHZ:g} MHz of the worst whose other code is farther than the worst: "
+          f"{', '.join(names) or 'none'}")
     left = [name for name in near if name not in names]
     if left:
         print(f"note: left at phase 0, within {NEAR_MHZ:g} MHz of the worst but with the other code "

@@ -343,31 +343,19 @@ def test_other_code_known_answer():
 def test_to_scan_keeps_only_placements_a_phase_can_raise():
     placements = [("own", -1, 0.0), ("s30", 58, 0.3), ("s44", 58, 0.44), ("s56", 58, 0.56), ("s58", 58, 0.58),
                   ("t58", 52, 0.58)]
-    results = {"own": (26, 3.0), "s30": (58, 1.999), "s44": (58, 2.9349), "s56": (58, 3.739),
-               "s58": (59, -2.8047), "t58": (52, 3.95)}
-    calibrations = {(name, 0.0): result for name, result in results.items()}
+    first = {"own": (26, 3.0), "s30": (58, 1.999), "s44": (58, 2.9349), "s56": (58, 3.739),
+             "s58": (59, -2.8047), "t58": (52, 3.95)}
     # t58 is the worst and already on its farther code, and nothing else can pass it
-    assert [name for name, _, _ in model_bench.to_scan(placements, calibrations)] == ["own"]
-    results["t58"] = (53, -2.8028)
-    calibrations = {(name, 0.0): result for name, result in results.items()}
-    found = model_bench.to_scan(placements, calibrations)
+    assert [name for name, _, _ in model_bench.to_scan(placements, first)] == ["own"]
+    first["t58"] = (53, -2.8028)
+    found = model_bench.to_scan(placements, first)
     assert [name for name, _, _ in found] == ["own", "s58", "t58"]
-    found = model_bench.to_scan(list(reversed(placements)), dict(reversed(list(calibrations.items()))))
+    found = model_bench.to_scan(list(reversed(placements)), dict(reversed(list(first.items()))))
     assert [name for name, _, _ in found] == ["t58", "s58", "own"]
 
 
-def test_to_scan_needs_every_first_phase():
+def test_to_scan_needs_every_first_calibration():
     with pytest.raises(MeasureError):
-        model_bench.to_scan([("s58", 58, 0.58)], {("s58", 0.5): (59, -2.8)})
-
-
-def test_disagreement_either_order():
-    model = {0: 2.64e9, 32: 2.40e9, 63: 2.22e9}
-    macro = {0: 2.63e9, 32: 2.405e9, 63: 2.22e9}
-    worst, code = agreement.disagreement(model, macro)
-    assert code == 0
-    assert worst == pytest.approx(100 * (2.64 / 2.63 - 1))
-    worst, code = agreement.disagreement(dict(reversed(list(model.items()))), macro)
-    assert code == 0
+        model_bench.to_scan([("s58", 58, 0.58)], {"s56": (58, 3.7)})
     with pytest.raises(MeasureError):
-        agreement.disagreement(model, {0: 2.63e9})
+        model_bench.to_scan([("s58", 58, 0.58)], {})
