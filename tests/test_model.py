@@ -257,6 +257,15 @@ def test_start_phase_moves_the_final_code(tmp_path):
     assert 0.375 * 1500 < found[("flip", 0.375)][2] < 0.375 * 1600
 
 
+def test_start_phase_narrow_case(tmp_path):
+    # 0.60 of step 20/21 ends on 20, 3.99 MHz off, only with pd released
+    # 1.40 ns late, about a hundredth of a div4 period wide.
+    found = model_sim.calibrate(str(tmp_path), PARAMS, [("narrow", 20, 0.6)], (0.0, 0.83))
+    assert found[("narrow", 0.0)][:2] == (21, pytest.approx(-2.6593, abs=1e-3))
+    assert found[("narrow", 0.83)][:2] == (20, pytest.approx(3.9889, abs=1e-3))
+    assert found[("narrow", 0.83)][2] == pytest.approx(1402, abs=2)
+
+
 # =============================================================================
 # Read-outs
 # =============================================================================
