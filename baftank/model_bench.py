@@ -25,7 +25,7 @@ LEFT_OUT = (
 )
 
 
-# Count start phases, in div4 periods, and the reach of the phase scan
+# Phase scan
 # Eight phases show both values of every count whose rarer value holds for at
 # least an eighth of a div4 period. A count that shows one value lies within
 # 0.125 count (0.125 MHz) of an integer, less than the 0.13 MHz between
@@ -86,8 +86,8 @@ def to_scan(placements, first, margin=NEAR_MHZ):
     missing = [name for name, _, _ in placements if name not in first]
     if missing:
         raise MeasureError(f"no first calibration of {', '.join(missing)}")
-    largest, _ = worst(first)
     near = set(near_worst(first, margin))
+    largest, _ = worst(first)
     found = []
     for placement in placements:
         if placement[0] not in near:
