@@ -213,7 +213,17 @@ times: once on the corner's own bank, with the target at 0.1 to 0.9 of the
 trimmed steps 15/16, 31/32 and 47/48, and on the four largest ordinary steps
 (one for each tail setting) at 0.1 to 0.9 and at 0.40 to 0.60 in steps of
 0.02, where the count's one-count error decides between two codes.
-cal_err_mhz is the worst of all placements, and a note names it. A denser
+At the placements within 1 MHz of the worst whose other code lies farther
+from 2.44 GHz than the worst, the calibration is repeated with pd released
+1/8 to 7/8 of a div4 period after the ref_clk edge, which moves the start of
+every count against div4. cal_err_mhz is the worst of all runs, and a note
+names it with its phase. A phase moves each count by at most one, so a
+placement whose other code lies nearer than the worst can't raise the
+figure. On the tt parameters of tests/cases/model_tt.params a scan of every
+placement at 64 phases outside CI found the same worst as the bench's eight
+(3.87 MHz at 52/53 and 0.58, phase 3/8). The phase shifts all six trials
+together, while on silicon each trial's phase is its own; the worst over
+independent phases is not computed. A denser
 sweep at ss_hot outside CI, with every ordinary step at 0.40 to 0.60, found
 4.37 MHz at 53/54 and 0.57, against the bench's 4.28 MHz there, so the
 bench's figure can read about 0.1 MHz under the worst placement. The tuning
@@ -319,7 +329,11 @@ CPU time. `make sim BENCH=tuning CORNER=ss_hot` runs one bench at one corner,
 `make reltol` repeats the start-up bench with reltol tightened tenfold, `make
 step-check` runs the whole macro at codes 0 and 63 on the common step and on
 half of it, and `make crossings` runs the block benches at the crossings
-recorded in doc/crossings.rst.
+recorded in doc/crossings.rst. `make mode-changes CASE=step_32_16
+CORNER=ss_hot` runs the whole macro through a code step, a release or a
+power-down re-entry and reads its frequency in 4 ns windows against the steady
+run through the count window (doc/mode_changes.rst). A case takes 30
+CPU-minutes or more, so these runs stay outside CI.
 
 ## 8. Run time
 
