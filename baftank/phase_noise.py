@@ -32,6 +32,10 @@ RUNNING_RATIO = 1.0125
 def resonance(folder, codes, tag):
     """Peak of the differential tank impedance at the running operating point."""
     lines = spice.corner_preamble() + spice.macro_body() + spice.steady_drive() + spice.code_sources(codes[0])
+
+    # The operating point at ss_cold, code 15, failed through gmin and source
+    # stepping, as the steady runs' did; the same 1 Tohm node shunt holds it
+    lines += [".option rshunt=1e12"]
     lines += ["iinj lb la dc 0 ac 1", ".control", "set num_threads=1", "set wr_singlescale"]
     for code in codes:
         lines += [f"alterparam code={code}", "reset", "ac lin 561 1.8e9 3.2e9",

@@ -512,3 +512,10 @@ cause and the fix.
      - The Metal2 to Metal4 stacks on the tracks had 0.3 by 0.29 um Metal3
        landings.
      - Landings of 0.52 by 0.29 um along the track.
+   * - phase noise
+     - With the redrawn bank the phase-noise bench stopped at ss_cold: the
+       operating point of its small-signal code search failed at code 15.
+     - Gmin and source stepping failed on the whole macro's operating point,
+       as they had for the steady runs at codes 17 and 63 there.
+     - The search's deck carries the steady runs' 1 Tohm node shunt. The
+       bench then read -121.94 dBc/Hz at ss_cold (signoff sim).
