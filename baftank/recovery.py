@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from baftank import measure
+from baftank import measure, post
 from baftank.measure import MeasureError
 
 DRIVE = 2.44e9
@@ -114,10 +114,6 @@ def settled(time, voltage, current, frequency=DRIVE, cycles=CYCLES):
 # Bench
 # =============================================================================
 
-def report(name, value, digits=5):
-    print(f"{name} = {value:.{digits}g}")
-
-
 def bench(folder, vdd):
     columns = ["vd", "id"]
     references = {}
@@ -127,10 +123,10 @@ def bench(folder, vdd):
     lsb = (references[CODES][0] - references[0][0]) / CODES
     if lsb <= 0:
         raise MeasureError(f"the bank's capacitance at code {CODES} is not above code 0")
-    report("c_code0_ff", references[0][0] * 1e15)
-    report("c_code63_ff", references[CODES][0] * 1e15)
-    report("lsb_ff", lsb * 1e15)
-    report("reference_drift_lsb", max(abs(references[code][1]) for code in references) / lsb)
+    post.report("c_code0_ff", references[0][0] * 1e15)
+    post.report("c_code63_ff", references[CODES][0] * 1e15)
+    post.report("lsb_ff", lsb * 1e15)
+    post.report("reference_drift_lsb", max(abs(references[code][1]) for code in references) / lsb)
 
     time, wave = measure.read_wrdata(os.path.join(folder, "recovery.txt"),
                                      columns + ["vpd", "vcode", "gate5", "na5", "nb5"])
@@ -143,35 +139,24 @@ def bench(folder, vdd):
     for name, start, stop, code in segments:
         recovered = recovery_time(ends, capacitance, start, stop, references[code][0], TOLERANCE * lsb)
         last = capacitance[(ends > start) & (ends <= stop)][-1]
-        report(f"residual_{name}_lsb", (last - references[code][0]) / lsb)
+        post.report(f"residual_{name}_lsb", (last - references[code][0]) / lsb)
         if recovered is None:
             recovered = stop - start
             print(f"note: after {name} the capacitance is not within {TOLERANCE} LSB by the segment's end, "
                   f"so recovery_{name}_ns is a lower bound")
-        report(f"recovery_{name}_ns", recovered * 1e9)
+        post.report(f"recovery_{name}_ns", recovered * 1e9)
         worst = max(worst, recovered)
-    report("recovery_ns", worst * 1e9)
+    post.report("recovery_ns", worst * 1e9)
 
     # One unit of bit 5 through every mode change
     _, peak = measure.worst_voltage({"vgs a": wave["gate5"] - wave["na5"], "vgs b": wave["gate5"] - wave["nb5"],
                                           "vds": wave["na5"] - wave["nb5"]})
-    report("vmax_switch_v", peak)
-    report("vnode_min_v", float(min(np.min(wave["na5"]), np.min(wave["nb5"]))))
+    post.report("vmax_switch_v", peak)
+    post.report("vnode_min_v", float(min(np.min(wave["na5"]), np.min(wave["nb5"]))))
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("error: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
-    try:
-        bench(folder, vdd)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_command(lambda folder: bench(folder, post.supply()))
 
 
 if __name__ == "__main__":

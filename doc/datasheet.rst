@@ -313,6 +313,17 @@ calibration is given below.
      - 886
      - 27.7 us
 
+The tank settles well inside the 469 ns before a window opens. After a code
+step the bank's capacitance is within 0.05 LSB of its settled value in 40 to
+82 ns across the corners (bank_recovery on the drawn bank, every bit switched
+at once), and the whole macro's frequency is within 0.3 MHz of its steady
+value 17 to 37 ns after the steps from 32 to 16 and from 18 to 17 at ss_hot
+and ss_cold. When the window opens it is 0.04 to 0.09 MHz above the steady
+value. After a release at ss_cold the frequency is within 0.3 MHz from 81 ns
+on and 0.09 MHz above the steady value when the first window opens. These
+macro figures come from whole-macro runs on the extracted core outside CI,
+recorded in doc/mode_changes.rst.
+
 The count resolves 1 MHz, well under the bank's step, so the calibrated error
 is set mainly by half a step and the steps' nonlinearity. The calibrated_freq
 rows judge it on the model.

@@ -519,3 +519,34 @@ cause and the fix.
        as they had for the steady runs at codes 17 and 63 there.
      - The search's deck carries the steady runs' 1 Tohm node shunt. The
        bench then read -121.94 dBc/Hz at ss_cold (signoff sim).
+   * - tail bench
+     - tail_settle read 17.9 ns at ss_hot with the release deck's reference
+       node carrying the tail alone.
+     - The deck copied the macro's tail loads but not the CML buffer, whose
+       90 by 1.5 um mirror shares the reference node.
+     - The buffer is placed as circuits/vco.sp connects it. The figure is
+       20.4 ns at ss_hot (signoff sim), under the 30 ns row.
+   * - start-up and tuning benches
+     - The bank's switches were missing from the macro's stress figures.
+     - Probes written as in the schematic (xb0u0.na) name no node of the flat
+       extracted bank, and ngspice drops a save of a missing node without a
+       message.
+     - The extracted names (xb0u0_na within xbank) are probed, and a missing
+       net fails the bench. The start-up and tuning benches therefore no
+       longer run with signoff sim --schematic, whose bank has the dotted
+       names.
+   * - mode-change bench
+     - The power-down hold check failed on xtail.xen5_mid, 1.25 V from its
+       operating point, and later on the bank's nt0.
+     - A node between two off devices, or a supply that a header cuts off,
+       sits wherever leakage puts it, and its operating point is no state
+       that the release depends on.
+     - The check covers the bank's nodes but its gated supply and driver
+       outputs, and the macro's own nets.
+   * - steady runs
+     - The steady runs' logs said "Using SPARSE 1.3" though their control
+       section set KLU.
+     - Every reset reloads the circuit and drops an option set in .control.
+     - KLU is a netlist option (.options klu), which a reset keeps. The ten
+       steady runs of the tuning bench at ss_hot took 312 s against 343 s,
+       with the same figures to five digits.

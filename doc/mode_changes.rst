@@ -109,39 +109,56 @@ the run named in its row.
      - -1.54
      - -0.116
      - 17.2
-     - Commit c273dda, ``make mode-changes CASE=step_32_16 CORNER=ss_hot``,
+     - Commit c273dda (earlier bank), ``make mode-changes CASE=step_32_16 CORNER=ss_hot``,
        28.4 CPU-minutes
    * - 32 to 16
+     - ss_hot
+     - +0.083
+     - +0.084
+     - +0.106
+     - +0.062
+     - 17.8
+     - Commit 162700f (redrawn bank), ``make mode-changes CASE=step_32_16 CORNER=ss_hot``, 30.5 CPU-minutes
+   * - 32 to 16
      - ss_cold
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
+     - +0.037
+     - +0.038
+     - +0.088
+     - +0.087
+     - 13.7
+     - Commit 162700f, ``make mode-changes CASE=step_32_16 CORNER=ss_cold``, 32.9 CPU-minutes
    * - 18 to 17
      - ss_hot
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
+     - +0.085
+     - +0.085
+     - +0.104
+     - +0.104
+     - 17.0
+     - Commit 162700f, ``make mode-changes CASE=step_18_17 CORNER=ss_hot``, 31.3 CPU-minutes
    * - 18 to 17
      - ss_cold
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
+     - +0.066
+     - +0.087
+     - +0.088
+     - +0.058
+     - 14.4
+     - Commit 162700f, ``make mode-changes CASE=step_18_17 CORNER=ss_cold``, 31.9 CPU-minutes
 
-At ss_hot the present bank fails the budget fivefold. The tank overshoots to
-2.55 GHz in the first 10 ns, falls to 3.9 MHz under the steady run at code 16
-by 40 ns, and then recovers at 7 kHz/ns at 116 ns and 3.8 kHz/ns at 469 ns.
-The error first comes within 0.3 MHz in the window from 889 ns. This is the
-slow charge of bit 5's bias line through its driver, after the bit turns off.
-The reference's own drift of 17.2 ppm is 42 kHz at 2.44 GHz.
+The first row is the bank whose off bits took their bias through a 0.5 um
+PMOS from a shared 0.6 VDD rail. It failed the budget fivefold at ss_hot. The
+tank overshot to 2.55 GHz in the first 10 ns, fell to 3.9 MHz under the steady
+run at code 16 by 40 ns, and then recovered at 7 kHz/ns at 116 ns and 3.8
+kHz/ns at 469 ns, first coming within 0.3 MHz in the window from 889 ns. That
+was the slow charge of bit 5's bias line through its driver after the bit
+turned off.
+
+The other rows are the redrawn bank, whose bits each drive their line from a
+divider of their own. Every step is within 0.3 MHz of its steady run from the
+window that starts at 21 ns (32 to 16) and 17 ns (18 to 17) at ss_hot, and at
+37 and 29 ns at ss_cold, and stays there to the end of the run. The error
+when the count opens is +0.04 to +0.09 MHz, against the 0.3 MHz budget. The
+errors that remain, below 0.11 MHz, are of the size of the steady runs' own
+drift (14 to 18 ppm, 34 to 43 kHz) and have the same sign at every code.
 
 3. Release from power-down
 ==========================
@@ -162,13 +179,18 @@ nearest 2.44 GHz at that corner. Its results are listed below.
      - Reference drift (ppm)
      - Run
    * - ss_cold
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
+     - 17
+     - 26.3
+     - +0.086
+     - +0.087
+     - +0.065
+     - 14.4
+     - Commit 162700f (redrawn bank), ``make mode-changes CASE=release CORNER=ss_cold``, 47.7 CPU-minutes
+
+The frequency after the release is within 0.3 MHz of the steady run at code 17
+from the window that starts 81 ns after pd starts to fall, and it reads
+-0.0002 MHz at 116 ns. The tank's capacitance settles while the oscillation
+grows, so the first count sees the steady frequency.
 
 4. Power-down re-entry
 ======================
@@ -189,20 +211,25 @@ pd for the same time, and every node of the bank and every net of the macro's
 own (the tail node, the mirror gate and the tank) must then be within 1 mV of
 the power-down operating point. Nodes inside the tail's gates are left out,
 because one between two off devices of a stack sits wherever leakage puts it.
-The hold is 500 ns unless HOLD sets it, and the case stops when the check
-fails. KEEP_GOING=1 runs the re-entry after a failed check for a trial, and the
-bench still fails.
+The bank's gated supply nt0 and its bias drivers' outputs are left out for the
+same reason: in power-down they float, held by leakage, and the header drives
+them back within a nanosecond of the release. The hold is 500 ns unless HOLD
+sets it, and the case stops when the check fails. KEEP_GOING=1 runs the
+re-entry after a failed check for a trial, and the bench still fails.
 
-On the present bank no hold that a transient at 4 ps steps can afford passes
-the check, because bit 5 is off at code 26 and its switch nodes discharge
+On the earlier bank no hold that a transient at 4 ps steps can afford passed
+the check, because bit 5 is off at code 26 and its switch nodes discharged
 through a device in subthreshold. They were 615 mV above their power-down
 level after a 50 ns hold and still 352 mV above it after 20 us (hold_state_mv
 of the trial in section 5, and of commit cb3ee40 with ``make mode-changes
-CASE=reentry HOLD=20000``, which stopped after the search and the check at 5.3 CPU-minutes).
-The release from power-down in section 3 starts from the power-down operating
-point itself, which is the state that a long power-down approaches.
+CASE=reentry HOLD=20000``, which stopped after the search and the check at
+5.3 CPU-minutes). On the redrawn bank every off line falls through its lower
+resistor, and after the 500 ns hold the furthest node (a switch node of bit 0)
+was 0.14 mV from the power-down operating point.
 
-The results are listed below.
+The results are listed below. The code is held on the pins through the hold,
+as the band-select logic holds a finished code (its hold block stays powered,
+which logic_bench and pd_current check), so the release comes back to code 26.
 
 .. list-table::
    :header-rows: 1
@@ -217,19 +244,26 @@ The results are listed below.
      - At the end (MHz)
      - Run
    * - tt
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
-     - Not run yet
+     - 26
+     - 500
+     - 21.9
+     - +0.072
+     - +0.098
+     - +0.053
+     - Commit 67aebfe (redrawn bank), ``make mode-changes CASE=reentry CORNER=tt``, 44.1 CPU-minutes
+
+Before pd was asserted the macro ran at 2.440027 GHz, the steady run's
+frequency. After the release it woke in 21.9 ns, against the wakeup row's
+100 ns and the 21.7 ns of the startup bench from a cold start at code 32, and
+read +0.036 MHz at 116 ns. The first count therefore sees the frequency that
+the search chose.
 
 5. Trial runs
 =============
 
 The bench was tried at tt with short runs, which give no figure at the count
-window. They were made from commit 7b9534c on the extracted core, and their
+window. They were made from commit 7b9534c on the extracted core with the
+earlier bank, and their
 figures are listed below. The re-entry trial held pd for 50 ns and failed its
 hold check, so its figures show a return from a short power-down only, with
 the bank's off bits still near their running bias. The release from the
@@ -286,7 +320,9 @@ so the off bits' slow recovery follows a release as it follows a step.
 
 The 1 us step at ss_hot took 28.4 CPU-minutes for the transient and 0.6 for
 the steady reference (29.2 CPU-minutes and 29.2 minutes of wall time for the
-whole command), on one core of a machine shared with other runs. The release
+whole command), on one core of a machine shared with other runs. On the
+redrawn bank the 1 us steps took 30.5 to 32.9 CPU-minutes, the 1.5 us release
+47.7 and the re-entry 44.1, six runs at once on an eight-core machine. The release
 and re-entry cases add six steady runs for the code search (3.9 CPU-minutes at
 tt), and the re-entry adds its hold check (1.6 CPU-minutes for a 20 us hold).
 The bench is given 240 minutes before the sign-off command stops it. No row of
