@@ -238,10 +238,12 @@ reference is left out; both stay listed in signoff/pending.
 .. include:: datasheet_rows.rst
 
 Of the 1.975 uA of pd_current at ff_hot, the extracted core, buffer and
-divider draw 0.998 uA and the routed logic 0.976 uA, each integrated over four
+divider draw 0.999 uA and the routed logic 0.976 uA, each integrated over four
 whole ref_clk periods in a deck of its own (same run). The last three periods
-read 1.9747, 1.9745 and 1.9743 uA, and shifting the window moved the figure by
-0.28 nA.
+read 1.9750, 1.9748 and 1.9746 uA, and shifting the window moved the figure by
+0.32 nA. The redrawn bank's bias dividers left the figure within 0.4 nA of the
+run of e76f98c (1.9746 uA), because at code 63 every driver's PMOS is off below
+the open header.
 
 5. Typical curves
 =================

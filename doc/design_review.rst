@@ -12,7 +12,9 @@ baftank design review record
 
 The plan was reviewed before design work by reviewers who had no part in it,
 a second set of cases came from a later reading of the plan, and the first cut
-on transistors was reviewed before the pair, tail and bank were drawn (R3). Each row
+on transistors was reviewed before the pair, tail and bank were drawn (R3). The
+drawn and calibrated macro was reviewed (R4), and so was the sign-off once it
+was fitted to two cores, with whole-macro runs through a code step (R5). Each row
 below is a failing case that held for the plan, its severity, the fix taken,
 and the test or run that covers it. A row that says "not covered yet" has its
 item in signoff/pending.
@@ -252,3 +254,23 @@ The table lists every finding.
      - Maintenance
      - The kit helpers are in layout/kit.py, which tail.py and bank.py import alone.
      - The three GDS files were compared polygon by polygon, layer by layer, before and after, and were identical; pair, tail and bank configurations passed.
+   * - R5-1
+     - An off bank bit's bias line was charged through its 0.5 by 0.13 um PMOS from the shared 0.6 VDD rail, well under a microamp into bit 5's switch nodes. After a code step from 32 to 16 at ss_hot the tank ran 3.42 MHz under the steady run at code 16 at 112 to 116 ns and 1.54 MHz under it when the count window opened (make mode-changes, commit c273dda), and every release started the same recovery.
+     - The calibration counts, and the LO delivers, a frequency that no bench saw
+     - Each bit's bias line is the tap of its own divider, driven by an inverter from the header's gated supply whose PMOS sees the full supply, with the Thevenin resistance scaled to the bit's switch-node capacitance (4.3 kohm for bit 5's 2.2 pF at tt) and PMOS widths scaled so that every bit shares one level. The header opens in power-down and every off line falls to vss. The bank's header comment now speaks of the lines.
+     - bank_recovery at every corner (release, code 0 to 63 and 63 to 0 with 1.0 V peak on the drawn bank, every bit at once, against settled runs): 59.9 ns at tt, 66.9 at ss_hot, 81.6 at ss_cold, 39.8 at ff_hot and 48.4 at ff_cold in the CI run of edae746, against 100 ns, with the settled references drifting at most 0.0054 LSB. At the crossings 39.4 to 82.0 ns (doc/crossings.rst). bank_block and the bank's configuration pass with DRC and LVS. make mode-changes on the redrawn bank (commit 162700f): 32 to 16 and 18 to 17 at ss_hot and ss_cold within +0.04 to +0.09 MHz when the count window opens and within 0.3 MHz from 17 to 37 ns after the step, the release at ss_cold within +0.086 MHz, and a re-entry at tt after 500 ns of power-down woke in 21.9 ns and read +0.072 MHz when the first window opened (doc/mode_changes.rst). In a start-up at ss_cold (signoff sim) the off bits' switch nodes sat at 0.64 to 0.66 V in the last 20 ns and dipped to -0.07 V at most, against -0.24 V still at 200 ns with the earlier bank. pd_current at ff_hot read 1.975 uA in the same run, 0.4 nA from the 1.9746 uA of e76f98c.
+   * - R5-2
+     - The calibration left the count's start phase against div4 to chance. On the tt parameters, step 20/21 at 0.60 with pd released 1.4 ns later gave code 20, 3.99 MHz off, against the bench's worst of 3.74 MHz at tt.
+     - calibrated_freq under-reported
+     - The model bench repeats the calibration with pd released 1/8 to 7/8 of a div4 period after the ref_clk edge at every placement within 1 MHz of the worst whose other code lies farther than the worst, and cal_err_mhz carries the worst of all runs.
+     - calibrated_freq and calibrated_freq_mismatch: 4.30 MHz at ss_cold and 3.99 MHz in sample 3 at tt in the CI run of edae746. test_model.py covers the phase's known answers (52/53 at 0.58, 20/21 at 0.60), the choice of placements and the log lines. On tests/cases/model_tt.params the worst went from 3.74 to 3.87 MHz (52/53 at 0.58, phase 3/8), and a 64-phase scan of every placement outside CI found no more. The 20/21 case flips in about 1% of the period at a step that the bench does not place.
+   * - R5-3
+     - tail_release released the tail without the CML buffer's 90 by 1.5 um mirror device, which shares the reference node and adds about a third to its gate area.
+     - Figure untrue as stated
+     - The deck places the buffer as circuits/vco.sp connects it: mirror gate on the reference node, drain behind the buffer's power-down switch, inputs at VDD, outputs on 100 fF. The tail is unchanged.
+     - tail_settle at every corner: 20.4 ns at ss_hot in the CI run of edae746 (17.9 ns at ss_hot without the buffer). tail_block's currents are unchanged to 0.1 uA.
+   * - R5-4
+     - post.py said that the extracted bank's inner nets can't be probed through the macro, and the macro's stress figures left out the bank's switches, which reached 1.13 V in the code step.
+     - Stale comment, stress figures incomplete
+     - The start-up and tuning benches save gate0 to gate5 and the switch nodes of one unit of each bit and of the three trim units by the extracted bank's names (xvco.xbank.xb0u0_na) and judge gate to na, gate to nb and na to nb. A missing net fails the figure.
+     - In the CI run of edae746 device_stress read 1.368 V at ff_cold (xb0u0's switch, VGS at code 63, VDD plus the ripple on its nodes), boundary_stress 1.367 V and startup_stress 1.335 V (ff_cold). test_post.py covers the device list, the terminal voltages and a missing net.

@@ -31,7 +31,7 @@ specification that is not built or not met is listed in
 ## 1. Results
 
 Every figure below comes from the sign-off run `signoff run
-signoff/baftank.toml` made by .ci/run on a fresh clone of commit e76f98c with
+signoff/baftank.toml` made by .ci/run on a fresh clone of commit edae746 with
 an empty HOME on 8 cores, at the five corners of the locked limits. The pair,
 tail and bank are simulated from their extracted layouts (the bank with its
 static-net capacitance folded onto vss), the buffer, divider and coil from
@@ -49,47 +49,49 @@ every row at every corner.
 |---|---|---|---|---|
 | function_tt, LO over div4 at code 32 | 3.99 to 4.01 | 4.000 | tt | extracted core |
 | function, LO over div4 at codes 0 and 63 | 3.99 to 4.01 | 4.000 to 4.0004 | ss_cold | extracted core |
-| wakeup | at most 100 ns | 30.39 ns | ss_hot | extracted core |
+| wakeup | at most 100 ns | 30.20 ns | ss_hot | extracted core |
 | tuning_low, f at code 63 | at most 2.36 GHz | 2.307 GHz | ff_cold | extracted core |
-| tuning_high, f at code 0 | at least 2.52 GHz | 2.569 GHz | ss_hot | extracted core |
+| tuning_high, f at code 0 | at least 2.52 GHz | 2.567 GHz | ss_hot | extracted core |
 | amplitude at codes 0 and 63 | 0.5 to 1.2 V peak | 0.745 to 1.043 V | ss_hot, ff_cold | extracted core |
-| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.12 dBc/Hz | ff_cold | extracted core |
-| pd_current, every pin, code 63 | at most 2 uA | 1.975 uA (macro 0.998 uA, logic 0.976 uA) | ff_hot | extracted core and routed logic |
-| active_current at code 32 | at most 5.6 mA | 3.79 mA | tt | extracted core |
-| calibrated_freq, worst of 76 placements | at most 6 MHz | 4.31 MHz | ss_cold | model |
-| calibrated_freq_mismatch, 6 samples | at most 6 MHz | 3.89 MHz | tt, sample 1 | model |
-| model_agreement at codes 0, 32 and 63 | at most 1% | 0.051% | ff_cold | model against extracted core |
+| phase_noise at 1 MHz (estimate) | at most -108 dBc/Hz | -118.14 dBc/Hz | ff_cold | extracted core |
+| pd_current, every pin, code 63 | at most 2 uA | 1.975 uA (macro 0.999 uA, logic 0.976 uA) | ff_hot | extracted core and routed logic |
+| active_current at code 32 | at most 5.6 mA | 3.83 mA | tt | extracted core |
+| calibrated_freq, worst of 76 placements and their start phases | at most 6 MHz | 4.30 MHz | ss_cold | model |
+| calibrated_freq_mismatch, 6 samples | at most 6 MHz | 3.99 MHz | tt, sample 3 | model |
+| model_agreement at codes 0, 32 and 63 | at most 1% | 0.054% | ff_cold | model against extracted core |
 | divider_start | at most 200 ns | 30.5 ns | ss_hot | extracted core |
 | bias_loop_stability | at least 60 deg | 79.8 deg | ss_cold | schematic |
 | logic_bench, failed cases of 19 | 0 | 0 | | RTL and model in Icarus |
 | logic_reset, unknown outputs | 0 | 0 of 7792 checks | | RTL in Icarus |
 | logic_slack, setup and hold, slow and fast, 5% derate | at least 0 ns | 0.103 ns (hold, fast, search block) | | routed logic |
 | logic_route, violations | 0 | 0 | | routed logic |
-| phase_noise_stretch | at most -115 dBc/Hz | -118.12 dBc/Hz (stretch, met) | ff_cold | extracted core |
-| wakeup_stretch | at most 30 ns | 30.39 ns (stretch, missed by 0.39 ns; listed) | ss_hot | extracted core |
+| phase_noise_stretch | at most -115 dBc/Hz | -118.14 dBc/Hz (stretch, met) | ff_cold | extracted core |
+| wakeup_stretch | at most 30 ns | 30.20 ns (stretch, missed by 0.20 ns; listed) | ss_hot | extracted core |
 | seed (own), tank peak in the first carrier period after release | 45 to 55 uV | 48.3 to 49.0 uV | ff_hot, ss_cold | extracted core |
 | lo_swing (own), codes 0 and 63 | at least 0.3 V peak | 0.483 V | ff_hot | extracted core |
-| device_stress (own), codes 0 and 63, settled | at most 1.45 V | 1.316 V | ff_cold | extracted core |
-| startup_stress (own), whole start-up at code 32 | at most 1.45 V | 1.329 V | ss_cold | extracted core |
-| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.748 to 1.046 V | ss_hot, ff_cold | extracted core |
-| boundary_stress (own), codes 7 to 48 | at most 1.45 V | 1.316 V | ff_cold | extracted core |
-| tail_step_error (own), settled | at most 0.1 LSB | 0.094 LSB | ss_hot | extracted core |
-| model_steps (own), model's steps at 7/8, 15/16, 31/32, 47/48 against the macro's | at most 0.05 LSB | 0.013 LSB | ff_hot | model against extracted core |
-| tuning_drift (own) | at most 50 ppm | 34.8 ppm | ff_cold | extracted core |
-| agreement_drift (own) | at most 50 ppm | 34.8 ppm | ff_cold | extracted core |
-| phase_noise_drift (own) | at most 50 ppm | 18.1 ppm | ss_hot | extracted core |
-| model_drift (own), the model's pair runs | at most 50 ppm | 11.7 ppm | ss_cold | extracted pair, schematic loads |
+| device_stress (own), codes 0 and 63, settled, bank switches included | at most 1.45 V | 1.368 V (xb0u0's switch, VGS at code 63) | ff_cold | extracted core |
+| startup_stress (own), whole start-up at code 32, bank switches included | at most 1.45 V | 1.335 V | ff_cold | extracted core |
+| boundary_amplitude (own), codes 7 to 48 beside the tail steps | 0.5 to 1.2 V peak | 0.748 to 1.045 V | ss_hot, ff_cold | extracted core |
+| boundary_stress (own), codes 7 to 48, bank switches included | at most 1.45 V | 1.367 V | ff_cold | extracted core |
+| tail_step_error (own), settled | at most 0.1 LSB | 0.091 LSB | ss_hot | extracted core |
+| model_steps (own), model's steps at 7/8, 15/16, 31/32, 47/48 against the macro's | at most 0.05 LSB | 0.015 LSB | ss_hot | model against extracted core |
+| tuning_drift (own) | at most 50 ppm | 36.0 ppm | ff_cold | extracted core |
+| agreement_drift (own) | at most 50 ppm | 36.0 ppm | ff_cold | extracted core |
+| phase_noise_drift (own) | at most 50 ppm | 17.9 ppm | ss_hot | extracted core |
+| model_drift (own), the model's pair runs | at most 50 ppm | 8.19 ppm | ss_cold | extracted pair, schematic loads |
 | tie_distance (own), LU.b | at most 20 um | 6.01 um | | drawn GDS |
-| wide_space (own), margin | at least 0 um | 0.16 um | | drawn GDS |
+| wide_space (own), margin | at least 0 um | 0.13 um | | drawn GDS |
 | bank_q (own), every bit on | at least 40 | 55.2 | ss_hot | extracted bank |
 | bank_stress (own) | at most 1.45 V | 1.334 V | ff_hot | extracted bank |
+| bank_recovery (own), release and code steps, every bit at once | at most 100 ns | 81.6 ns | ss_cold | extracted bank |
+| bank_recovery_drift (own), settled references | at most 0.01 LSB | 0.0054 LSB | ff_hot | extracted bank |
 | buffer_swing (own), 2.8 GHz | at least 0.3 V peak | 0.411 V | ff_hot | schematic buffer |
 | divider_ratio (own), 2.8 GHz | 3.99 to 4.01 | 4.000 | all | schematic divider |
-| tail_settle (own), released into the pair | at most 30 ns | 17.9 ns | ss_hot | extracted tail |
+| tail_settle (own), released into the pair, buffer on the reference node | at most 30 ns | 20.4 ns | ss_hot | extracted tail and pair, schematic buffer |
 | tail_mismatch (own), 6 samples, sigma/mean | at most 2% | 0.77% | tt | extracted tail |
 | tail_top_mismatch (own), 6 samples | at most 3.0 mA | 2.763 mA | ff_cold | extracted tail |
 | tail_bottom_mismatch (own), 6 samples | at least 1.85 mA | 2.502 mA | ss_hot | extracted tail |
-| bank_step_mismatch (own), 6 samples | at least 0.5 LSB | 0.828 LSB | tt | extracted bank |
+| bank_step_mismatch (own), 6 samples | at least 0.5 LSB | 0.831 LSB | tt | extracted bank |
 | divider_mismatch (own), 6 samples | 3.99 to 4.01 | 5.0 in one sample (missed after three attempts, doc/attempts; listed) | ss_cold | schematic divider |
 | buffer_mismatch (own), 6 samples | at least 0.3 V peak | 0.417 V | ss_hot | schematic buffer |
 
@@ -97,11 +99,11 @@ The table below gives the main figures at each corner from the same run.
 
 | Corner | Seed (uV) | Wake-up (ns) | f code 0 (GHz) | f code 63 (GHz) | Amplitude at codes 0, 63 (V) | Phase noise (dBc/Hz) | Step error (LSB) | Calibrated error (MHz) | Agreement (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 48.6 | 21.7 | 2.634 | 2.226 | 0.922, 0.929 | -120.6 | 0.065 | 3.74 | 0.037 |
-| ss_hot | 48.7 | 30.4 | 2.569 | 2.146 | 0.797, 0.745 | -119.9 | 0.094 | 4.28 | 0.044 |
-| ss_cold | 49.0 | 25.5 | 2.573 | 2.156 | 1.019, 1.002 | -121.9 | 0.082 | 4.31 | 0.048 |
-| ff_hot | 48.3 | 19.4 | 2.699 | 2.304 | 0.811, 0.830 | -118.5 | 0.040 | 3.54 | 0.046 |
-| ff_cold | 48.6 | 16.4 | 2.701 | 2.307 | 0.999, 1.043 | -118.1 | 0.059 | 3.38 | 0.051 |
+| tt | 48.6 | 21.6 | 2.632 | 2.226 | 0.922, 0.929 | -120.6 | 0.061 | 3.86 | 0.041 |
+| ss_hot | 48.7 | 30.2 | 2.567 | 2.146 | 0.796, 0.745 | -119.9 | 0.091 | 4.29 | 0.048 |
+| ss_cold | 49.0 | 25.4 | 2.571 | 2.156 | 1.018, 1.002 | -121.9 | 0.079 | 4.30 | 0.051 |
+| ff_hot | 48.3 | 19.3 | 2.696 | 2.304 | 0.810, 0.830 | -118.5 | 0.037 | 3.53 | 0.051 |
+| ff_cold | 48.6 | 16.3 | 2.698 | 2.307 | 0.999, 1.043 | -118.1 | 0.063 | 3.48 | 0.054 |
 
 Against the run of b711f5b, which read its tuning and boundary figures after
 a release (the boundary codes 40 to 60 ns after it) at 4 ps steps of Gear's
@@ -115,9 +117,10 @@ ordinary steps as well (section 3).
 pd_current has 0.025 uA of margin. The bench runs the macro (extracted core,
 buffer, divider) and the routed logic in decks of their own and adds every
 pin's current, each integrated over four whole ref_clk periods once the
-search block's ground has settled: 0.998 uA for the macro and 0.976 uA for
-the logic, with the last three periods at 1.9747, 1.9745 and 1.9743 uA and
-0.28 nA of change at most when the window is shifted.
+search block's ground has settled: 0.999 uA for the macro and 0.976 uA for
+the logic, with the last three periods at 1.9750, 1.9748 and 1.9746 uA and
+0.32 nA of change at most when the window is shifted. The redrawn bank's bias
+dividers moved the figure by 0.4 nA from the run of e76f98c (1.9746 uA).
 
 The start-up bench sets the 50 uV seed as charge: a 25 ps current pulse across
 the tank just before pd falls, of the tank's capacitance in power-down (from
@@ -125,16 +128,16 @@ an .ac run in the same deck) times 50 uV, with no current in the coil. It
 reads 48.3 to 49.0 uV in the first carrier period. The seed then decays with
 a time constant of about 1 ns while the tail discharges the 10 pF tail
 capacitor that the pull-up holds at vdd in power-down, and growth at the
-carrier's rate is first logged at 8.1 ns from 64 nV at tt, 7.6 and 8.5 ns from
-0.21 and 0.19 uV at ff_hot and ff_cold, and 17.5 and 18.2 ns from 34 and
-10 nV at ss_cold and ss_hot. By then the seed has fallen at least 200-fold,
-so growth starts from what is left of it and from the simulator's small
-residuals once the pair has gain, not from the seed as set. Against the run of
-b711f5b, which held a larger seed as an initial condition at another time
-step, the wake-up moved by 0.01 to 0.08 ns at four corners and by 0.5 ns at
-ss_cold. `make reltol` was run at ss_hot, the slowest corner, with the charge
-seed: 30.45 ns against 30.39 ns at the bench's tolerance (0.2%). The other
-corners were not rerun.
+carrier's rate is first logged at 10.3 ns from 37 nV at tt, 8.5 ns from 0.27
+and 0.35 uV at ff_hot and ff_cold, and 11.6 ns from 31 and 12 nV at ss_cold
+and ss_hot. By then the seed has fallen at least 100-fold, so growth starts
+from what is left of it and from the simulator's small residuals once the
+pair has gain, not from the seed as set. With the bank's bias lines now
+settling within the first tens of nanoseconds, growth is logged earlier than
+in the run of e76f98c (17.5 and 18.2 ns at ss_cold and ss_hot), and the
+wake-up moved by 0.07 to 0.19 ns. `make reltol` was last run at ss_hot on the
+earlier bank: 30.45 ns against 30.39 ns at the bench's tolerance (0.2%). It
+was not rerun on the redrawn bank.
 
 The drawn blocks' own configurations passed whole in the same CI run:
 signoff/pair.toml, signoff/tail.toml and signoff/bank.toml each ended in SIGNOFF
@@ -144,7 +147,8 @@ tie_distance (22.2 um), the buffer's load resistors typed 1.5 um long fail
 buffer_swing (0.210 V at ff_hot), the logic keeping the nearer of its last two
 trials in time fails logic_bench (10 of 19 cases), and bit 4 of the bank one
 unit short fails calibrated_freq (7.27 MHz at ss_hot, three of five corners
-over 6 MHz).
+over 6 MHz). These are the figures of the run of e76f98c, unchanged to the
+digits given.
 
 ## 2. Phase noise
 
@@ -164,7 +168,7 @@ on the tank. It steers the tail's noise into the tank as from a current
 source, though the 10 pF tail capacitor makes the tail node close to an RF
 ground, and it leaves out the buffer's pushing through the shared reference;
 both are listed in signoff/pending (phase_noise_steering). The shares below
-come from the CI run of e76f98c, and doc/datasheet.rst plots each term against
+come from the CI run of edae746, and doc/datasheet.rst plots each term against
 offset.
 
 | Term | tt, code 26 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
@@ -173,7 +177,7 @@ offset.
 | Pair, at the carrier | -132.4, 7% | -130.6, 6% |
 | Tail at twice the carrier | -125.8, 30% | -126.7, 14% |
 | Tail at 1 MHz through the pushing | -124.5, 40% | -119.5, 73% |
-| Pair at 1 MHz through the ISF's mean | -184.0, 0% | -170.5, 0% |
+| Pair at 1 MHz through the ISF's mean | -183.6, 0% | -170.4, 0% |
 | Total | -120.6 | -118.1 |
 | Pushing df/dI_tail | -6.9 MHz/mA | -11.4 MHz/mA |
 | Tail current noise at 1 MHz | 122 pA/rtHz | 131 pA/rtHz |
@@ -268,11 +272,17 @@ regenerates the plot below (generated by layout/plot.py).
 |---|---|---|
 | pair | ABBA fingers three times, dummies at both ends, la and lb straps mirror images, ptap ring | 253 |
 | tail | identical 4.5 by 1.5 um fingers in one array, reference diode at the centre, bits spread about it, dummies at the row ends | 15004 |
-| bank | 10 by 10 slots, bit 5 on a checkerboard, bits 0 to 4 in pairs mirrored through the centre, dummy ring, la and lb mirror images | 36493 |
+| bank | 10 by 10 slots, bit 5 on a checkerboard, bits 0 to 4 in pairs mirrored through the centre, dummy ring, la and lb mirror images; bit drivers, header and the bits' bias dividers in a row below | 36869 |
 
 Each drawn block has its own configuration of kind analog (signoff/pair.toml,
 signoff/tail.toml, signoff/bank.toml) with DRC, LVS and one row on the block
-alone. The bank is simulated from Magic's netlist with the capacitance to its
+alone. Each bit's bias line is the tap of its own rhigh divider, driven by an
+inverter from the header's gated supply. The dividers sit in one row right of
+the drivers, their Thevenin resistance scaled to each bit's switch-node
+capacitance, so every off line recovers within 82 ns of a release or a code
+step at every corner (bank_recovery on the extracted bank; a shared 0.6 VDD
+rail passed through a weak PMOS had taken about a microsecond). The bank is
+simulated from Magic's netlist with the capacitance to its
 static nets folded onto vss (baftank/reduce.py, every value kept), because the
 unfolded netlist made a macro transient about four times slower. baftank/rules.py
 measures the kit's LU.b and wide-line spacing rules on the three GDS files;
