@@ -347,15 +347,21 @@ CPU-minutes or more, so these runs stay outside CI.
 
 ## 8. Run time
 
-The run of .ci/run on a fresh clone of commit e76f98c, with an empty HOME on
-8 cores, took 1533 s of wall time and printed 131.7 CPU-minutes (user 130.1,
-system 1.5) for itself and every child, against the 150 CPU-minutes that
-CI's two hours allow on two cores. The spec check of signoff/baftank.toml took
-846 s of wall time and its planted faults 397 s. Each ngspice run uses one
-thread, so a bench's wall time in its run folder (first command file to last
-output) stands near its CPU time: the longest are tuning at 6.3 to 7.0
-minutes a corner (ten codes), pd_current at 6.7 minutes, agreement at 3.2 to
-3.4, startup at 2.5 to 3.1, the model at about 2.2 for each corner and sample
-(eleven run folders) and phase noise at 1.4 to 2.1. No bench takes 15
-CPU-minutes at any corner, and the wall time is under the project's aim of 30
-minutes on 8 cores. The run was not repeated on a two-core machine.
+The run of .ci/run on a fresh clone of commit edae746, with an empty HOME on
+8 cores and nothing else running, took 1958 s of wall time and printed 173.9
+CPU-minutes (user 171.7, system 2.2) for itself and every child. That is over
+the 150 CPU-minutes that CI's two hours allow on two cores, so ci_time is
+listed in signoff/pending. The same machine ran commit 9fb76c5 in 164.8
+CPU-minutes (1868 s), where another machine of this kind had printed 130.7,
+so this machine runs the same work about a quarter slower. Against 9fb76c5 on
+it, the bank's recovery bench added about 8 CPU-minutes and the model's phase
+scan about 3, and KLU in the steady runs saved about 4.
+
+The spec check of signoff/baftank.toml took 1126 s of wall time and its
+planted faults 460 s. Each ngspice run uses one thread, so a bench's wall time
+in its run folder (first command file to last output) stands near its CPU
+time: the longest are tuning at 7.4 to 8.5 minutes a corner (ten codes),
+pd_current at 9.3 minutes, agreement at 3.6 to 4.2, startup at 3.7 to 4.4,
+the model at 2.5 to 3.2 for each corner and sample (eleven run folders), phase
+noise at 1.6 to 2.2 and bank_recovery at 1.5 to 1.6. No bench takes 15 CPU-minutes
+at any corner. The run was not repeated on a two-core machine.
