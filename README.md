@@ -355,7 +355,10 @@ listed in signoff/pending. The same machine ran commit 9fb76c5 in 164.8
 CPU-minutes (1868 s), where another machine of this kind had printed 130.7,
 so this machine runs the same work about a quarter slower. Against 9fb76c5 on
 it, the bank's recovery bench added about 8 CPU-minutes and the model's phase
-scan about 3, and KLU in the steady runs saved about 4.
+scan about 3, and KLU in the steady runs saved about 4. A later run on commit
+4637c76, whose changes after edae746 are documents and a refactor of the
+recovery bench's output, printed 170.9 CPU-minutes (1968 s) and a values.csv
+identical to that of edae746.
 
 The spec check of signoff/baftank.toml took 1126 s of wall time and its
 planted faults 460 s. Each ngspice run uses one thread, so a bench's wall time
