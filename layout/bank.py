@@ -216,20 +216,30 @@ class Parts:
 
     def __init__(self, units):
         self.units = units
-        self.mims = {}
-        self.switches = {}
+        self.made = {}
         segment = snap((100.0 - RES_BENDS * BEND_LENGTH) / (RES_BENDS + 1))
-        self.resistor = pcell("rhigh", w="0.5u", l=f"{segment}u", b=RES_BENDS, ps="0.18u")
+        self.resistor = self.device("rhigh", w="0.5u", l=f"{segment}u", b=RES_BENDS, ps="0.18u")
+
+    def device(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.made:
+            self.made[key] = pcell(name, **params)
+        return self.made[key]
 
     def mim(self, side):
-        if side not in self.mims:
-            self.mims[side] = pcell("cmim", w=f"{side}u", l=f"{side}u")
-        return self.mims[side]
+        return self.device("cmim", w=f"{side}u", l=f"{side}u")
 
     def switch(self, width):
-        if width not in self.switches:
-            self.switches[width] = pcell("nmos", w=f"{width}u", l="0.13u", ng=1)
-        return self.switches[width]
+        return self.device("nmos", w=f"{width}u", l="0.13u", ng=1)
+
+    def pmos(self, width):
+        return self.device("pmos", w=f"{width}u", l="0.13u", ng=1)
+
+    def divider(self, length):
+        """rhigh of a bias divider, bent so that both pads sit at its foot."""
+        bends = 1 if length <= 18 else 3
+        segment = snap((length - bends * BEND_LENGTH) / (bends + 1))
+        return self.device("rhigh", w="0.5u", l=f"{segment}u", b=bends, ps="0.18u")
 
 
 def mirrored(x0, x):
@@ -368,14 +378,7 @@ def driver_sizes(text):
     return sizes, header
 
 
-def divider_resistor(length):
-    """rhigh PCell of a divider resistor, bent so that both pads sit at its foot."""
-    bends = 1 if length <= 18 else 3
-    segment = snap((length - bends * BEND_LENGTH) / (bends + 1))
-    return pcell("rhigh", w="0.5u", l=f"{segment}u", b=bends, ps="0.18u")
-
-
-def draw_dividers(cell, x_start, yo, sizes):
+def draw_dividers(cell, parts, x_start, yo, sizes):
     """Resistors of every bit's divider, left to right from x_start.
 
     Returns, per bit, the x of its drive pads and of its bias pads, and the
@@ -389,7 +392,7 @@ def draw_dividers(cell, x_start, yo, sizes):
         drive, bias = [], []
         for role, lengths in (("upper", upper), ("lower", lower)):
             for length in lengths:
-                device = divider_resistor(length)
+                device = parts.divider(length)
                 (bx0, _), (bx1, _) = device.bounding_box()
                 place(cell, device, x - bx0, ry)
                 first, last = terminals(device)[0], terminals(device)[-1]
@@ -418,8 +421,8 @@ def landing(cell, x, y):
 def draw_drivers(cell, parts, x_origin, y_origin, spine_x, tie_left):
     """Six bit drivers, then the header and the bias dividers to their right."""
     sizes, header_widths = driver_sizes(NETLIST.read_text())
-    nmos = pcell("nmos", w="0.3u", l="0.13u", ng=1)
-    pmos = pcell("pmos", w="0.5u", l="0.13u", ng=1)
+    nmos = parts.switch(0.3)
+    pmos = parts.pmos(0.5)
     yo = y_origin
     header_x = x_origin + 6 * BIT_W
     well_right = header_x + HEADER_X + 2.2
@@ -438,7 +441,7 @@ def draw_drivers(cell, parts, x_origin, y_origin, spine_x, tie_left):
     rect(cell, "metal3", x_origin + 4.0, yo + RAIL_Y[0], well_right - 0.5, yo + RAIL_Y[1])
 
     # Dividers right of the header; their pads set where each bit's tracks end
-    dividers, right = draw_dividers(cell, well_right + 1.5, yo, sizes)
+    dividers, right = draw_dividers(cell, parts, well_right + 1.5, yo, sizes)
     tie_row(cell, tie_left, yo, right, yo + 0.6)
 
     for bit in range(6):
@@ -450,7 +453,7 @@ def draw_drivers(cell, parts, x_origin, y_origin, spine_x, tie_left):
             xd = xb + offset
             height = width if name == "bs" else 0.5
             place(cell, nmos, xd, yo + N_Y)
-            place(cell, pmos if name != "bs" else pcell("pmos", w=f"{width}u", l="0.13u", ng=1), xd, yo + P_Y)
+            place(cell, pmos if name != "bs" else parts.pmos(width), xd, yo + P_Y)
             rect(cell, "gatpoly", xd + 0.34, yo + N_Y + 0.3, xd + 0.47, yo + P_Y)
             gate_pad(cell, xd + 0.405, yo + N_Y + 0.48, yo + PAD_Y)
             rect(cell, "metal2", xd + 0.26, yo + PAD_Y - 0.12, xd + 0.56, yo + PAD_Y + 0.48)
@@ -514,7 +517,7 @@ def draw_drivers(cell, parts, x_origin, y_origin, spine_x, tie_left):
     # Header: two PMOS halves from vdd to nt0, gates joined on Metal2
     for half, width in enumerate(header_widths):
         hx = header_x + half * HEADER_X
-        place(cell, pcell("pmos", w=f"{width}u", l="0.13u", ng=1), hx, yo + P_Y)
+        place(cell, parts.pmos(width), hx, yo + P_Y)
         gate_pad(cell, hx + 0.405, yo + P_Y - 0.18, yo + PAD_Y)
         rect(cell, "metal2", hx + 0.26, yo + PAD_Y - 0.12, hx + 0.56, yo + PAD_Y + 0.48)
         rect(cell, "metal1", hx + 0.07, yo + P_Y + width, hx + 0.23, yo + NTAP_Y[0])
