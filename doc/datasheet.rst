@@ -141,6 +141,11 @@ The macro meets the rows of section 4 over the conditions listed below.
      - 50
      -
      - uA
+   * - Noise of the reference current at 1 MHz
+     -
+     -
+     - 9.5
+     - pA/rtHz
    * - Reference clock, ref_clk
      -
      - 32
@@ -228,9 +233,22 @@ analysis. The bench finds the code nearest 2.44 GHz and weights the .noise
 densities of the tank, of each pair device at 64 phases of the swing and of
 the tail at twice the carrier by the impulse sensitivity function. It adds the
 tail's current noise through the frequency pushing df/dI_tail and the pair's
-slow noise through the mean of its effective ISF. Supply and reference noise,
-AM-to-PM paths other than the pushing, and the noise of the buffer and divider
-beyond their load on the tank are left out. The tail's noise is steered into
+slow noise through the mean of its effective ISF. Supply noise, AM-to-PM
+paths other than the pushing, and the noise of the buffer and divider beyond
+their load on the tank are left out.
+
+The estimate takes the reference current as noiseless. Its noise reaches the
+tail multiplied by the mirror ratio (48 at ff_cold and code 38, where the
+extracted tail carries 2.41 mA) and the carrier through the pushing of
+-11.41 MHz/mA, so a reference at the maximum of section 3 brings the estimate
+at ff_cold from -118.14 to -108.2 dBc/Hz. These figures come from the
+phase-noise and model benches at ff_cold (signoff sim on commit 8435cfc, whose
+phase-noise figures equal those of the |run|), the tail current from the
+extracted tail's DC curve at the tail node's mean voltage in the steady run.
+The buffer's current is mirrored from the same reference, and its pushing is
+not in this figure.
+
+The tail's noise is steered into
 the tank as from a current source, though the tail capacitor makes the tail
 node close to an RF ground, and the buffer's pushing through the shared
 reference is left out; both stay listed in signoff/pending.

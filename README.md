@@ -162,14 +162,25 @@ and of the tail at twice the carrier by the impulse sensitivity function. It
 adds two close-in terms: the tail's current noise at 1 MHz times the frequency
 pushing df/dI_tail, measured from a second steady run with 0.2 mA more tail
 current, as K^2 S/(2 fm^2), and the pair's noise at 1 MHz weighted by the mean
-of its effective ISF. It leaves out supply and reference noise, AM-to-PM paths
-other than the pushing, and the buffer's and divider's noise beyond their load
-on the tank. It steers the tail's noise into the tank as from a current
-source, though the 10 pF tail capacitor makes the tail node close to an RF
-ground, and it leaves out the buffer's pushing through the shared reference;
-both are listed in signoff/pending (phase_noise_steering). The shares below
-come from the CI run of edae746, and doc/datasheet.rst plots each term against
-offset.
+of its effective ISF. It leaves out supply noise, AM-to-PM paths other than the
+pushing, and the buffer's and divider's noise beyond their load on the tank.
+It steers the tail's noise into the tank as from a current source, though the
+10 pF tail capacitor makes the tail node close to an RF ground, and it leaves
+out the buffer's pushing through the shared reference; both are listed in
+signoff/pending (phase_noise_steering).
+
+The estimate takes the reference current as noiseless. Its noise reaches the
+tail multiplied by the mirror ratio (48 at ff_cold and code 38, where the
+extracted tail carries 2.41 mA from 50 uA) and the carrier through the pushing
+of -11.41 MHz/mA, so a reference at the datasheet's maximum of 9.5 pA/rtHz at
+1 MHz brings the estimate at ff_cold from -118.14 to -108.2 dBc/Hz. The ratio
+is the extracted tail's DC current at the tail node's mean voltage in the
+steady run (model and phase-noise benches at ff_cold, signoff sim on commit
+8435cfc, whose phase-noise figures equal those of edae746). The buffer's
+current comes from the same reference, and its pushing is not in this figure.
+
+The shares below come from the CI run of edae746, and doc/datasheet.rst plots
+each term against offset.
 
 | Term | tt, code 26 (dBc/Hz, share) | ff_cold, code 38 (dBc/Hz, share) |
 |---|---|---|
