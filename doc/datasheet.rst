@@ -241,17 +241,16 @@ The estimate takes the reference current as noiseless. Its noise reaches the
 tail multiplied by the mirror ratio (48 at ff_cold and code 38, where the
 extracted tail carries 2.41 mA) and the carrier through the pushing of
 -11.41 MHz/mA, so a reference at the maximum of section 3 brings the estimate
-at ff_cold from -118.14 to -108.2 dBc/Hz. These figures come from the
-phase-noise and model benches at ff_cold (signoff sim on commit 8435cfc, whose
-phase-noise figures equal those of the |run|), the tail current from the
-extracted tail's DC curve at the tail node's mean voltage in the steady run.
-The buffer's current is mirrored from the same reference, and its pushing is
-not in this figure.
+at ff_cold from -118.14 to -108.2 dBc/Hz. The pushing and the estimate come
+from the phase-noise bench at ff_cold, and the tail current from the extracted
+tail's DC curve in the model bench, read at the tail node's mean voltage in
+the steady run (signoff sim on commit 8435cfc, whose phase-noise figures equal
+those of the |run|).
 
-The tail's noise is steered into
-the tank as from a current source, though the tail capacitor makes the tail
-node close to an RF ground, and the buffer's pushing through the shared
-reference is left out; both stay listed in signoff/pending.
+The tail's noise is steered into the tank as from a current source, though
+the tail capacitor makes the tail node close to an RF ground, and the buffer's
+pushing through the shared reference is left out; both stay listed in
+signoff/pending.
 
 .. include:: datasheet_rows.rst
 

@@ -176,8 +176,7 @@ of -11.41 MHz/mA, so a reference at the datasheet's maximum of 9.5 pA/rtHz at
 1 MHz brings the estimate at ff_cold from -118.14 to -108.2 dBc/Hz. The ratio
 is the extracted tail's DC current at the tail node's mean voltage in the
 steady run (model and phase-noise benches at ff_cold, signoff sim on commit
-8435cfc, whose phase-noise figures equal those of edae746). The buffer's
-current comes from the same reference, and its pushing is not in this figure.
+8435cfc, whose phase-noise figures equal those of edae746).
 
 The shares below come from the CI run of edae746, and doc/datasheet.rst plots
 each term against offset.
